@@ -1,0 +1,62 @@
+# ============================================================================
+# Makefile  Lavis netlists, benches and sign-off
+# ============================================================================
+
+SHELL     := /bin/bash
+PYTHON    ?= python3
+CORNER    ?= tt
+CONFIG    := signoff/lavis.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT  ?= /opt/pdk
+STDCELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+BENCHES   := hbm hbm_neg ron settle kickback trigger clamp wake supply system
+
+export PDK_ROOT
+
+.PHONY: all test check signoff netlist clean $(BENCHES)
+
+# ----------------------------------------------------------------------------
+# Whole-circuit bench at one corner
+# ----------------------------------------------------------------------------
+
+all: system
+
+$(BENCHES): netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Sequencer netlist
+# ----------------------------------------------------------------------------
+
+netlist: build/lavis_sequencer.sp
+
+build/lavis_sequencer.json: rtl/lavis_sequencer.sv flow/synth.tcl
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/lavis_sequencer.synth.log -c flow/synth.tcl
+
+build/lavis_sequencer.sp: build/lavis_sequencer.json scripts/yosys_to_spice.py
+	$(PYTHON) scripts/yosys_to_spice.py build/lavis_sequencer.json \
+	    --cells $(STDCELLS)/spice/sg13g2_stdcell.spice \
+	    --top lavis_sequencer --ports "clk rst_n pd trig sw_ok en ready" -o $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@set -e; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config; \
+	done
+
+test:
+	rm -rf build
+	$(MAKE) netlist
+	$(MAKE) check
+	$(MAKE) signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,74 @@
+Lavis supply current, power-down and active, clk running
+* ============================================================================
+* supply.sp  Supply current from a transient, clk running
+* ============================================================================
+
+.include ../cells/lavis.sp
+.include converter.sp
+
+.param tperiod = 62.5n
+.param tpd_low = {64*tperiod + 2n}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+* The macro's own vdd pin is measured. The converter and the bench drivers
+* have supplies of their own, so their currents stay out of the figure.
+Vdd    vdd    0 {vdd}
+Vconv  vconv  0 {vdd}
+Vbench vbench 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Logic inputs through kit buffers
+* ----------------------------------------------------------------------------
+
+Vclk   clk_in   0 pulse(0 {vdd} 0 1n 1n {tperiod/2-1n} {tperiod})
+Vrst   rst_in   0 pwl(0 0 100n 0 101n {vdd})
+Vpd    pd_in    0 pwl(0 {vdd} {tpd_low} {vdd} {tpd_low+1n} 0)
+Xclk   clk   clk_in vbench 0 sg13g2_buf_1
+Xrst   rst_n rst_in vbench 0 sg13g2_buf_1
+Xpd    pd    pd_in  vbench 0 sg13g2_buf_1
+
+Vlow   tie_low 0 0
+Xsample sample     tie_low vconv 0 sg13g2_buf_1
+Xclrlow clear_low  tie_low vconv 0 sg13g2_buf_1
+Xclrhi  clear_high tie_low vconv 0 sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Source and macro
+* ----------------------------------------------------------------------------
+
+Vsrc   src 0 {vdd/2}
+Rsrc   src pad 1k
+
+X1     pad ain vdd 0 pd clk rst_n ready lavis
+Xconv  ain top vconv 0 sample clear_low clear_high lavis_converter
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+
+* Power-down window 2 us to pd release, active window from 2 us after it.
+.control
+save i(Vdd) v(ready)
+tran 1n 8u
+let tend = time[length(time) - 1]
+if tend < 7.999u
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
+meas tran ipd    avg i(Vdd) from=2u to=4u
+meas tran tready when v(ready)=0.6 rise=1
+meas tran iact   avg i(Vdd) from=6u to=8u
+if tready > 6u
+  echo "error: ready rose after the active window opened"
+  quit 1
+end
+let powerdown_na = -ipd*1e9
+let active_ua = -iact*1e6
+echo "powerdown_na = $&powerdown_na"
+echo "active_ua = $&active_ua"
+.endc
+
+.end

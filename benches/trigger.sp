@@ -1,0 +1,84 @@
+Lavis detector trigger and release on a slow VDD ramp
+* ============================================================================
+* trigger.sp  Detector trigger and release on a VDD ramp
+* ============================================================================
+
+.include ../cells/lavis.sp
+.include converter.sp
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+* The clamp draws about 1 A once it fires. The series resistance is kept
+* well under the detector hysteresis divided by that current, so the clamp
+* cannot pull VDD back through the release point and start a relaxation.
+Vramp  ramp   0 pwl(0 0 4u 4 8u 0)
+Rramp  ramp   vdd 0.05
+Vconv  vconv  0 {vdd}
+Vbench vbench 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Logic inputs through kit buffers, macro held in reset
+* ----------------------------------------------------------------------------
+
+Vlow   tie_low 0 0
+Xpd    pd     tie_low vbench 0 sg13g2_buf_1
+Xclk   clk    tie_low vbench 0 sg13g2_buf_1
+Xrst   rst_n  tie_low vbench 0 sg13g2_buf_1
+
+Xsample sample     tie_low vconv 0 sg13g2_buf_1
+Xclrlow clear_low  tie_low vconv 0 sg13g2_buf_1
+Xclrhi  clear_high tie_low vconv 0 sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Source and macro
+* ----------------------------------------------------------------------------
+
+Vsrc   src 0 0
+Rsrc   src pad 1k
+
+X1     pad ain vdd 0 pd clk rst_n ready lavis
+Xconv  ain top vconv 0 sample clear_low clear_high lavis_converter
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+
+* The clamp channel current is the sum of the drain currents of its ten
+* kit devices, read by hierarchical name, so no probe enters the product.
+.control
+save v(vdd) v(x1.trig)
++ @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm1.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm2.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm3.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm4.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm5.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm6.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
+tran 1n 8u 0 2n
+
+let iclamp = @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm1.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm2.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm3.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm4.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm5.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm6.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
+let trig_excess = v(x1.trig) - 0.5*v(vdd)
+
+let trigger_v = -1
+let release_v = -1
+meas tran trigger_v find v(vdd) when iclamp=1m rise=1
+meas tran release_v find v(vdd) when trig_excess=0 fall=1 td=4u
+if trigger_v < 0
+  echo "error: the clamp never reached 1 mA"
+  quit 1
+end
+if release_v < 0
+  echo "error: trig never released on the way down"
+  quit 1
+end
+
+echo "trigger_v = $&trigger_v"
+echo "release_v = $&release_v"
+.endc
+
+.end

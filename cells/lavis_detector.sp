@@ -1,0 +1,70 @@
+* ============================================================================
+* lavis_detector.sp  Diode-string supply detector with hysteresis
+* ============================================================================
+
+.subckt lavis_detector vdd vss trig trig_b
+
+* ----------------------------------------------------------------------------
+* Diode string
+* ----------------------------------------------------------------------------
+
+* Three devices at 2 to 4 uA a square at trigger, where the corner spread
+* of each drop is about 0.1 V. At 1.2 V (tt) the string carries about
+* 40 nA, so the sense node sits near 40 mV.
+XMs1 n1    n1    vdd vdd sg13_lv_pmos w=0.5u l=4u  $ W/L of 1/8 sets the standing current
+XMs2 n2    n2    n1  n1  sg13_lv_pmos w=0.5u l=4u  $ equal to XMs1, one row
+XMs3 sense sense n2  n2  sg13_lv_pmos w=0.5u l=4u  $ equal to XMs1, one row
+
+XRs  sense tap vss rppd w=0.5u l=97u b=19  $ 1 MOhm, 0.3 to 0.5 uA at trip
+XRh  tap   vss vss rppd w=0.5u l=97u b=1   $ 0.1 MOhm, added while triggered
+
+Cw1 n1 vss 5f  $ n-well to substrate, string well of about 30 um2
+Cw2 n2 vss 5f  $ n-well to substrate, string well of about 30 um2
+
+* ----------------------------------------------------------------------------
+* Hysteresis
+* ----------------------------------------------------------------------------
+
+XMh  tap trig_b vss vss sg13_lv_nmos w=1u l=0.13u  $ a few kOhm against 0.1 MOhm
+
+* ----------------------------------------------------------------------------
+* Inverter chain
+* ----------------------------------------------------------------------------
+
+* The first stage trips at 0.28 V (fast) to 0.51 V (slow). Its pull-up
+* weakens as VDD falls, which adds most of the 0.25 to 0.35 V of hysteresis.
+XMn1 a sense vss vss sg13_lv_nmos w=0.5u l=2u   $ long, keeps the trip near 0.4 V
+XMp1 a sense vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak, under 1 uA at trip
+
+* The weak pull-up cannot follow a fast supply ramp, so a capacitor holds
+* the first stage's output at vdd while the supply comes up.
+XCa  a vdd cap_cmim w=4u l=4u  $ 24 fF, ten times the node
+
+XMn2 b a vss vss sg13_lv_nmos w=0.5u l=0.13u  $ drives XMn3 and XMp3 only
+XMp2 b a vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+XMn3 trig_b b vss vss sg13_lv_nmos w=12u l=0.13u ng=2  $ about 0.6 pF of output-stage gate in 0.1 ns
+XMp3 trig_b b vdd vdd sg13_lv_pmos w=4u l=0.13u        $ weak, so that XMq wins on an edge
+
+* Thin-oxide stages see VDD up to the clamp voltage under stress. The
+* models hold no oxide breakdown, so this is not checked in simulation.
+* The pull-down is weak, so the clamp gate decays over tens of ns after a
+* release. A strong one let the clamp relax between trigger and release
+* every few ns as the zap current decayed.
+XMn4 trig trig_b vss vss sg13_lv_nmos w=1u l=0.13u         $ about 40 ns on the 8 pF clamp gate
+XMp4 trig trig_b vdd vdd sg13_lv_pmos w=400u l=0.13u ng=40 $ 8 pF of clamp gate to 2 V in about 0.1 ns at 3 V
+
+* ----------------------------------------------------------------------------
+* Edge trigger
+* ----------------------------------------------------------------------------
+
+* A zap lifts VDD by volts in 100 ps, far faster than the string can follow
+* through its 1 MOhm node. edge is coupled up with VDD and decays in about
+* 10 ns. The 100 ns power-up ramp to 1.32 V leaves edge near 0.13 V, and
+* the 1 V/us trigger ramp near 10 mV. A longer time constant, or a second
+* device pulling the first stage low, fired the clamp during power-up
+* while the pull-ups of the chain were still below threshold.
+XCy  vdd  edge cap_cmim w=16u l=16u                   $ 0.38 pF, 0.75 of edge against the XMq gates
+XRy  edge vss  vss rppd w=0.5u l=35u b=0              $ 18 kOhm, 10 ns with the node capacitance
+XMq  trig_b edge vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ ten times XMp3, fires at edge near 1 V
+.ends lavis_detector

@@ -1,0 +1,158 @@
+* ============================================================================
+* lavis_switch.sp  Isolation switch, well selector and gate drivers
+* ============================================================================
+
+.subckt lavis_switch pad ain vdd vss en_sw trig well sw_ok
+
+* ----------------------------------------------------------------------------
+* Transmission gate
+* ----------------------------------------------------------------------------
+
+* ain sits on the inner (drain) diffusions, so it carries the smaller junction.
+XMn     ain  gn   pad  vss   sg13_lv_nmos w=100u l=0.13u ng=20  $ 5 um fingers, carries the low half of the range
+XMp     ain  gp   pad  well  sg13_lv_pmos w=400u l=0.13u ng=80  $ 5 um fingers, keeps Ron under 650 ohm at 0.57 V, slow
+
+* ----------------------------------------------------------------------------
+* Well selector, highest of vdd, pad and ain
+* ----------------------------------------------------------------------------
+
+XMwv    well nx   vdd  well  sg13_lv_pmos w=40u  l=0.13u ng=8   $ supplies the gp turn-off charge with little sag
+XMwp    well vdd  pad  well  sg13_lv_pmos w=20u  l=0.13u ng=4   $ follows a fast pad edge under stress
+XMwa    well vdd  ain  well  sg13_lv_pmos w=4u   l=0.13u ng=1   $ follows ain, light load on ain
+
+* nx rises to the higher of pad and ain once one is a threshold above vdd.
+* It turns the vdd leg off and forces the pMOS off. The pull-down is long so
+* that it loses.
+XMxp    nx   vdd  pad  well  sg13_lv_pmos w=24u  l=0.13u ng=4   $ pad above vdd, fast enough for the gn pull-down
+XMxa    nx   vdd  ain  well  sg13_lv_pmos w=2u   l=0.13u ng=1   $ ain above vdd
+XMxn    nx   vdd  vss  vss   sg13_lv_nmos w=0.15u l=6u  ng=1    $ weak, holds nx at vss in operation
+
+* ----------------------------------------------------------------------------
+* Enable logic
+* ----------------------------------------------------------------------------
+
+XMeip   en_b en_sw vdd vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1   $ minimum drive, a few fF of load
+XMein   en_b en_sw vss vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* on = not en_b and not trig
+XMop1   on_t en_b vdd  vdd   sg13_lv_pmos w=2u   l=0.13u ng=1   $ series pair, twice the nMOS width
+XMop2   on   trig on_t vdd   sg13_lv_pmos w=2u   l=0.13u ng=1
+XMon1   on   en_b vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ fast fall, starts the turn-off
+XMon2   on   trig vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+
+XMfip   off  on   vdd  vdd   sg13_lv_pmos w=1u   l=0.13u ng=1
+XMfin   off  on   vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ rises fast to start the gn turn-off
+
+* Overvoltage flag from nx, on vdd. An nx above vdd only turns the pMOS
+* of the first inverter harder off.
+XMvip   ov_b nx   vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMvin   ov_b nx   vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMvop   ov   ov_b vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMvon   ov   ov_b vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* on_p = not off and not ov, which enables the pMOS side
+XMqp1   q_t  off  vdd  vdd   sg13_lv_pmos w=2u   l=0.13u ng=1   $ series pair, rise is not critical
+XMqp2   on_p ov   q_t  vdd   sg13_lv_pmos w=2u   l=0.13u ng=1
+XMqn1   on_p off  vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ drives Mpoff, a fast fall matters most
+XMqn2   on_p ov   vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* nMOS gate driver
+* ----------------------------------------------------------------------------
+
+* Lower of vss and pad. The vss leg is gated by vdd, so nlow is driven
+* whenever the block is powered and follows a negative pad when it is not.
+XMlv    nlow vdd  vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ takes the gn discharge current
+XMlp    nlow vss  pad  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ conducts only for a pad below vss
+XMnh    gn   vss  nlow vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ holds gn on a negative nlow without supply
+
+XMnoff  gn   off  nlow vss   sg13_lv_nmos w=2u   l=0.13u ng=1   $ turn-off in about 1 ns
+XMnslow gn   off  vdd  vdd   sg13_lv_pmos w=0.15u l=11u ng=1    $ ramp current, 100 to 300 ns over the corners
+XMnfin  gn   fn_b vdd  vdd   sg13_lv_pmos w=1u   l=0.13u ng=1   $ finishes gn at vdd
+XMnx    gn   nx   nlow vss   sg13_lv_nmos w=10u  l=0.13u ng=2   $ beats the channel coupling that lifts gn under a zap
+
+* gn high sense, tripping near 0.75 vdd
+XMsnp   sn_b gn   vdd  vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMsnn   sn_b gn   vss  vss   sg13_lv_nmos w=0.15u l=4u  ng=1    $ weak, pushes the trip point up
+XMsnip  sn   sn_b vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMsnin  sn   sn_b vss  vss   sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* fn_b = not (on and sn)
+XMfnp1  fn_b on   vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMfnp2  fn_b sn   vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMfnn1  fn_b on   fn_t vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMfnn2  fn_t sn   vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* pMOS gate driver
+* ----------------------------------------------------------------------------
+
+* The off level is the well, so a pad above vdd still turns the pMOS off.
+* Drivers are sized for the 2.5 pF of gate and coupling capacitor.
+XMpoff  gp   on_p well well  sg13_lv_pmos w=4u   l=0.13u ng=1   $ turn-off in 5 ns, slow enough for the well selector
+XMpslow gp   on_p vss  vss   sg13_lv_nmos w=0.4u l=11u ng=1     $ ramp current, 100 to 300 ns over the corners
+XMpfin  gp   fp   vss  vss   sg13_lv_nmos w=2u   l=0.13u ng=1   $ holds gp against pad edges through XCpg
+
+* Pad edge
+* A zap lifts the pad by volts in about 10 ps, while ain follows through
+* an Ron C of about 50 ps and no driver can move 1 pF of gate in time.
+* XCpg carries gp up with the pad edge, and XMpx then holds gp at the pad
+* as long as the pad is a threshold above vdd.
+XCpg    pad  gp   cap_cmim w=32u l=32u                          $ 1.5 pF, twice the gate's coupling to ain
+XMpx    gp   vdd  pad  well  sg13_lv_pmos w=40u  l=0.13u ng=8   $ gp to the pad in under 50 ps
+
+* gp low sense, tripping near 0.25 vdd
+XMspp   sp   gp   vdd  vdd   sg13_lv_pmos w=0.15u l=4u  ng=1    $ weak, pulls the trip point down
+XMspn   sp   gp   vss  vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* fp = on_p and sp
+XMfpp1  fp_b on_p vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMfpp2  fp_b sp   vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMfpn1  fp_b on_p fp_t vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMfpn2  fp_t sp   vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMfpip  fp   fp_b vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMfpin  fp   fp_b vss  vss   sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Finished flag
+* ----------------------------------------------------------------------------
+
+* sw_ok = not fn_b and not fp_b
+XMokp1  ok_t fn_b vdd  vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMokp2  sw_ok fp_b ok_t vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMokn1  sw_ok fn_b vss vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMokn2  sw_ok fp_b vss vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Stress shunt
+* ----------------------------------------------------------------------------
+
+XMsh    ain  trig vss  vss   sg13_lv_nmos w=10u  l=0.13u ng=2   $ holds ain low against the coupling of the open switch
+
+* nx follows a pad edge within a threshold while vdd is still down, so this
+* shunt acts before the detector has fired.
+XMsx    ain  nx   vss  vss   sg13_lv_nmos w=40u  l=0.13u ng=8   $ sinks the switch current while the well lags the pad
+
+* ----------------------------------------------------------------------------
+* Hold capacitor
+* ----------------------------------------------------------------------------
+
+* Charge left on ain when the pMOS turns off with the sampler open would
+* forward-bias its junction to the well by 0.25 V at slow. 1 pF on ain
+* holds that near 0.1 V and also divides down the pad coupling under stress.
+XCain   ain  vss  cap_cmim w=26u l=26u                          $ 1 pF
+
+* ----------------------------------------------------------------------------
+* Well capacitance and wire loads
+* ----------------------------------------------------------------------------
+
+* n-well to substrate, which the pMOS model omits. Device capacitance, kept
+* after extraction. Drawn well about 35 um x 15 um (525 um2, 100 um edge)
+* at 0.07 fF/um2 and 0.4 fF/um, the kit's zero-bias n-well diode figures.
+Cnwell  well vss 77f
+
+Cwgn    gn   vss 15f    $ wire load, gate strap along 20 fingers
+Cwgp    gp   vss 30f    $ wire load, gate strap along 80 fingers
+Cwwell  well vss 15f    $ wire load, selector to switch well
+
+.ends lavis_switch

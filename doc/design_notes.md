@@ -1,0 +1,114 @@
+# Lavis design notes
+
+Design failures met while building the first cut, with their cause and fix.
+Figures come from `signoff sim` runs on the schematic unless a note says
+otherwise.
+
+## 1 Isolation switch
+
+1. **Low-side sense inverted.** The pMOS finishing stage fired at enable and
+   sw_ok never rose. Cause: the skewed sense inverter was followed by a
+   second inverter that flipped its sense. Fix: the skewed inverter's output
+   drives the finishing gate directly.
+2. **Sense inverter skews reversed.** The nMOS sense tripped low and the pMOS
+   sense high, so both finishing stages fired early. Fix: skews swapped.
+3. **Charge left on ain at turn-off.** With the sampler open, the pMOS
+   channel charge put 0.25 to 0.28 V of forward bias on the ain junction at
+   slow. Fix: 1 pF of cap_cmim on ain and a moderate turn-off drive.
+4. **Kick lifts the pMOS gate above the well.** With pd asserted and the
+   sampler closing onto a CDAC held at VDD, the gate rose 0.19 to 0.21 V
+   above the well. Fix: the off-level pull-up widened from 1.5 to 4 um,
+   0.135 V left at fast.
+5. **Pad above vdd in operation.** The pad diodes hold a driven pad near
+   vdd + 0.45 V, where the ratioed pull-up lost to the finishing stage and the
+   vdd leg of the well selector stayed partly on. Fix: the pad-above-vdd
+   sense (nx) forces the pMOS side off and turns the vdd leg off; its input
+   devices widened from 2 to 6 um and its pull-down weakened (L from 4 to 6 um).
+6. **ain follows a fast pad edge.** Under a 7.5 uH HBM edge ain reached
+   8.2 V, because the well lagged the pad and the wide pMOS conducted. Fix: a
+   wider pad leg in the selector (5 to 20 um) and a 40 um shunt from ain to
+   vss driven by nx, which acts before the detector does.
+7. **Longer shunts leak more.** Shunts at L = 0.2 um leaked more than at
+   0.13 um at fast and 85 C (0.51 LSB of settling error through the 1 kOhm
+   source). Fix: reverted to 0.13 um.
+8. **No operating point at slow with a floating CDAC.** The CDAC top plate
+   floats while the sampler is open, and the operating point does not
+   converge at slow. Fix: every bench holds clear_low at the start.
+
+9. **The closed switch passes a zap edge to ain.** With the macro awake and
+   no inductance in the tester, the pad rises by about 2.5 V in 10 to 15 ps.
+   ain follows through an Ron C of about 50 ps, and the channel capacitance
+   lifts both gates with the pad (gn from 1.2 to 2.4 V, gp from 0 to 1.9 V
+   within 20 ps), so both devices stay on while trig is still low. ain
+   peaked at 3.26 V. Fix: a 1.5 pF cap_cmim from pad to gp carries the pMOS
+   gate up with the edge, a 40 um pMOS from the pad then holds it there while
+   the pad is a threshold above vdd, nx pulls gn off through a 10 um nMOS, and
+   the nx sense input widened from 6 to 24 um. The gp drivers grew for the
+   extra load. The price is margin in normal operation: the capacitor kicks
+   gp on every pad edge, which raised the settling error at fast from 0.28 to
+   0.43 LSB and the kickback forward bias at tt from 0.115 to 0.252 V.
+
+## 2 Detector and clamp
+
+1. **Trigger spread too wide.** Four diodes at 1 uA a square gave 1.82 to
+   2.78 V over the corners. Cause: each subthreshold drop spreads by about
+   0.18 V over the corners, and the first inverter's trip adds 0.25 V. Fix:
+   three diodes at 2 to 4 uA a square (W/L of 1/8) into 1 MOhm.
+2. **Release too low at fast.** Shorting a diode or tripling the resistor
+   while triggered gave a release of 1.24 V. Cause: the steep subthreshold
+   slope of the lv pMOS, and a first-stage trip that falls with VDD. Fix: only
+   0.1 MOhm is added while triggered.
+3. **Clamp fired on the 100 ns power-up ramp.** The peak was 34.6 mA at fast.
+   Cause: the first stage's weak pull-up lags VDD, so trig followed VDD
+   between 0.5 and 0.8 V. Fix: 24 fF of cap_cmim from that output to vdd,
+   which leaves a peak of 0.15 uA.
+4. **Pad diodes read as resistors.** One 200 um device dropped 9 to 12 V at
+   1.33 A. Cause: the kit's junction model turns linear above 2 mA a device.
+   Fix: 400 units of 10 um each.
+
+5. **VDD overshoots before the clamp conducts.** In the first cut the HBM
+   zap lifted VDD to 8 to 9 V and the pad to 9 to 11 V within 0.5 ns, and ain
+   peaked at 5.3 V. Cause: VDD carries only a few pF, so 1.33 A (or 0.27 A/ns
+   with 7.5 uH) lifts it by volts in 100 ps, while the static string, at
+   microamperes into 1 MOhm, and the inverter chain take nanoseconds to raise
+   trig and charge the 8 pF clamp gate. Fix, in steps: an edge trigger of
+   about 10 ns (0.38 pF of cap_cmim and 18 kOhm of rppd driving a 40 um nMOS
+   on trig_b), a 400 um last-stage pMOS, and 60 pF of cap_cmim decoupling
+   beside the clamp. Short runs at tt then gave VDD peaks of 3.0 to 3.3 V.
+   Thick-oxide MOS decoupling was tried first and gave under 1 pF of its 10 pF
+   within the first 50 ps, so MIM was used instead.
+6. **Edge trigger fired on the power-up ramp.** With a longer time constant,
+   or a pull-down on the first stage, the edge node sat near 0.3 V while the
+   chain's pull-ups were still below threshold, and the clamp drew 120 to
+   174 mA on the 100 ns ramp. Fix: a 10 ns time constant, and the edge
+   trigger acts on trig_b only.
+
+7. **Clamp relaxes in the tail of a zap.** With a strong pull-down on the
+   clamp gate the clamp cycled between trigger and release every few ns as
+   the zap current decayed, and the edge trigger sustained a ringing of about
+   1.8 ns. Fix: the last-stage nMOS cut from 40 to 1 um, so the 8 pF clamp
+   gate decays over about 40 ns after a release. It costs about 30 mV of
+   release on the 1 V/us ramp.
+
+## 3 Benches
+
+1. **Short trig pulses from the detector.** Lifting the detector's sense node
+   for 20 ns gave a trig pulse of about 280 ns, because the detector's own
+   release takes about 250 ns. Fix: the wake bench overpowers the trig_b
+   driver with a bench nMOS for the length of the pulse.
+2. **HBM tester relays.** The operating point did not converge with a tester
+   relay off at 1e12 ohm and 2 kV on the capacitor, a relay off at 1e9 ohm fed
+   the pad about 2 uA before the zap, and a relay in series with a resistor
+   left a node without capacitance that stalled the time step. Fix: the
+   charged 100 pF is replaced by its equivalent, an uncharged 100 pF in series
+   with a step of the zap voltage, and the supply relay is one conductance
+   that falls to zero in 1 ns.
+3. **Time step too small in the zap's tail.** With the kit's MOS models the
+   transient stopped 1.4 us after the zap, while the clamp switched in the
+   decaying current. Fix: the HBM decks tighten the truncation error
+   tolerance of their own transients.
+4. **A failed measure keeps its old value.** A wake run whose transient
+   stopped early reported a negative wake-up time for its last release,
+   because the measure kept the previous instant. Fix: every long bench
+   checks that its transient reached its stop time, and the wake bench
+   checks each instant against its release.
