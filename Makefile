@@ -51,6 +51,8 @@ signoff: netlist
 	    echo "signoff run $$config"; \
 	    signoff run $$config; \
 	done
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending
 
 test:
 	rm -rf build

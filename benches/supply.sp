@@ -30,9 +30,11 @@ Xclk   clk   clk_in vbench 0 sg13g2_buf_1
 Xrst   rst_n rst_in vbench 0 sg13g2_buf_1
 Xpd    pd    pd_in  vbench 0 sg13g2_buf_1
 
+* The CDAC stays cleared, since a floating top plate has no operating point
+* at slow.
 Vlow   tie_low 0 0
 Xsample sample     tie_low vconv 0 sg13g2_buf_1
-Xclrlow clear_low  tie_low vconv 0 sg13g2_buf_1
+Xclrlow clear_low  vconv    vconv 0 sg13g2_buf_1
 Xclrhi  clear_high tie_low vconv 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------

@@ -24,6 +24,11 @@ Lavis wake-up from power-down and after pd and trig pulses
 .param tstop = {184*tperiod}
 .csparam tstop = {tstop}
 
+* At fast the default iteration limit stops the transient with 'timestep
+* too small' on the 150 ns pd pulse. More iterations a time point cost
+* about twice the CPU time.
+.option itl4=100 chgtol=1e-16
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -56,9 +61,11 @@ Vinj   inj_in 0 pwl(0 0
 Xinj   inj inj_in vbench 0 sg13g2_buf_1
 XMinj  x1.xanalog.trig_b inj 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
+* The CDAC stays cleared, since a floating top plate has no operating point
+* at slow.
 Vlow   tie_low 0 0
 Xsample sample     tie_low vbench 0 sg13g2_buf_1
-Xclrlow clear_low  tie_low vbench 0 sg13g2_buf_1
+Xclrlow clear_low  vbench    vbench 0 sg13g2_buf_1
 Xclrhi  clear_high tie_low vbench 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------

@@ -107,8 +107,35 @@ otherwise.
    transient stopped 1.4 us after the zap, while the clamp switched in the
    decaying current. Fix: the HBM decks tighten the truncation error
    tolerance of their own transients.
-4. **A failed measure keeps its old value.** A wake run whose transient
+4. **Time step too small in the wake bench.** At fast the transient stopped
+   at the start of the 150 ns pd pulse, whatever the truncation tolerance,
+   relative tolerance, gmin or integration order, once the CDAC was held
+   cleared. Fix: the wake bench raises the iteration limit of a time point to
+   100, which doubles its CPU time.
+5. **Floating CDAC at slow.** The wake bench left the CDAC top plate floating
+   behind the open sampler, and its operating point failed at slow. Fix: the
+   wake and supply benches hold the CDAC cleared.
+6. **A failed measure keeps its old value.** A wake run whose transient
    stopped early reported a negative wake-up time for its last release,
    because the measure kept the previous instant. Fix: every long bench
    checks that its transient reached its stop time, and the wake bench
    checks each instant against its release.
+
+## 4 Open rows
+
+The HBM row (ain at most 2.5 V) is not met yet. Each attempt below was run
+at tt with the whole macro, and the figure is the worst ain peak of the four
+cases, in the case that starts awake with no inductance in the tester.
+
+| Attempt | Change | ain peak |
+|---|---|---|
+| 1 | First cut, static detector only | 5.32 V |
+| 2 | Edge trigger, 400 um last stage, 60 pF of decoupling | 3.26 V |
+| 3 | Switch opens on the pad edge (pad-to-gp capacitor, nx pulls gn off) | 2.72 V |
+
+Attempt 3 gives 2.05 V at slow and 3.08 V at fast in the same case, and the
+cases with the standard's 7.5 uH stay under 2.0 V at every corner. The pad
+rises by volts in about 10 ps in that case, faster than the closed switch
+can open, so ain follows it through the switch for about 60 ps. A larger
+hold capacitor on ain (2 pF) was tried once and stopped the bench with
+'timestep too small' during the wake-up, so its figure is not known.
