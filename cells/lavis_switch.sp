@@ -148,7 +148,8 @@ XCain   ain  vss  cap_cmim w=26u l=26u                          $ 1 pF
 
 * n-well to substrate, which the pMOS model omits. Device capacitance, kept
 * after extraction. Drawn well about 35 um x 15 um (525 um2, 100 um edge)
-* at 0.07 fF/um2 and 0.4 fF/um, the kit's zero-bias n-well diode figures.
+* at 0.07 fF/um2 and 0.4 fF/um, the zero-bias figures of the kit's
+* n-well-to-substrate diode model (ddnwpsub), the nearest that it gives.
 Cnwell  well vss 77f
 
 Cwgn    gn   vss 15f    $ wire load, gate strap along 20 fingers

@@ -58,7 +58,7 @@ fixed-seed samples at each corner.
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | hbm_node_peak, ain peak under 2 kV HBM | at most 2.5 V | 2.72 | 2.05 | 3.08 | not met, pending |
-| hbm_negative_node_min, ain under -2 kV HBM (stretch) | at least -0.5 V | | | | not measured, see below |
+| hbm_negative_node_min, ain under -2 kV HBM (stretch) | at least -0.5 V | -0.93 | | -0.87 | not met, no figure at slow |
 | ron, at VDD = 1.08 V | at most 1000 ohm | 51.3 | 443 | 20.1 | met |
 | ron_mismatch, at VDD = 1.08 V | at most 1000 ohm | 50.4 to 53.1 | 424 to 468 | 19.8 to 20.8 | met |
 | settle, error 100 ns after a full-scale step | at most 0.5 LSB | 0.131 | 0.241 | 0.492 | met |
@@ -85,8 +85,8 @@ tester has no inductance. The pad then rises by volts in about 10 ps, and
 ain follows it through the closed switch for about 60 ps before the switch
 opens. With the standard's 7.5 uH, and from the cleared state, ain stays
 under 2.1 V at every corner. The negative HBM bench stops with 'timestep too
-small' in one case at slow, so the stretch row has no figure. The cases that
-finished gave -0.77 to -1.01 V, short of the -0.5 V stretch limit. The
+small' in one case at slow, so the stretch row has no figure there. The
+cases that finished gave -0.77 to -1.01 V, short of the -0.5 V stretch limit. The
 power-down current at 85 C is dominated by the leakage of the sequencer's
 standard cells. The settling error at fast is mostly leakage at 85 C through
 the 1 kOhm source, not settling time, and leaves little margin.
@@ -137,6 +137,6 @@ OpenROAD flow, the datasheet, and the planted faults that need those parts.
 One planted circuit fault is in place: tests/faults/well_on_pad.patch ties
 the switch pMOS well straight to the pad, and it fails the kickback row.
 
-A whole `signoff run` took 27 minutes of wall time and 160 minutes of CPU on
+A whole `signoff run` took 27 minutes of wall time and 157 minutes of CPU on
 8 cores, above the 25 minutes planned. The wake bench is the longest run,
 at about 11 minutes a corner.
