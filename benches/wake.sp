@@ -119,7 +119,7 @@ meas tran trel7 when v(x1.trig)=$&half fall=3
 meas tran ttrig_high when v(x1.trig)=$&half rise=1
 compose releases values $&trel1 $&trel2 $&trel3 $&trel4 $&trel5 $&trel6 $&trel7
 
-* The trig pulses must come from the detector and end before ready returns.
+* trig must stay low until the first injected pulse.
 if ttrig_high < trel4
   echo "error: trig rose before the injected pulses"
   quit 1
