@@ -25,8 +25,8 @@ Lavis wake-up from power-down and after pd and trig pulses
 .csparam tstop = {tstop}
 
 * At fast the default iteration limit stops the transient with 'timestep
-* too small' on the 150 ns pd pulse. More iterations a time point cost
-* about twice the CPU time.
+* too small' on the 150 ns pd pulse. More iterations a time point, with a
+* tighter charge tolerance, cost about twice the CPU time.
 .option itl4=100 chgtol=1e-16
 
 * ----------------------------------------------------------------------------

@@ -111,7 +111,8 @@ otherwise.
    at the start of the 150 ns pd pulse, whatever the truncation tolerance,
    relative tolerance, gmin or integration order, once the CDAC was held
    cleared. Fix: the wake bench raises the iteration limit of a time point to
-   100, which doubles its CPU time.
+   100 and tightens the charge tolerance to 1e-16, which doubles its CPU
+   time.
 5. **Floating CDAC at slow.** The wake bench left the CDAC top plate floating
    behind the open sampler, and its operating point failed at slow. Fix: the
    wake and supply benches hold the CDAC cleared.
@@ -124,8 +125,11 @@ otherwise.
 ## 4 Open rows
 
 The HBM row (ain at most 2.5 V) is not met yet. Each attempt below was run
-at tt with the whole macro, and the figure is the worst ain peak of the four
-cases, in the case that starts awake with no inductance in the tester.
+at tt, and the figure is the ain peak in the case that starts awake with no
+inductance in the tester, the worst of the four. Attempt 1 comes from the
+whole HBM bench, whose tail aborted after the peak. Attempt 2 comes from a
+copy of the bench that covered only the first 30 to 60 ns after the zap.
+Attempt 3 comes from the sign-off run of the whole bench.
 
 | Attempt | Change | ain peak |
 |---|---|---|
