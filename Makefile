@@ -13,7 +13,10 @@ BENCHES   := hbm hbm_neg ron settle kickback trigger clamp wake supply system
 
 export PDK_ROOT
 
-.PHONY: all test check signoff netlist clean $(BENCHES)
+CROSSINGS       := slow_high,fast_low,slow_rc_fast,fast_rc_slow
+CROSSING_BENCHES := ron settle kickback trigger clamp supply wake
+
+.PHONY: all test check signoff netlist crossings clean $(BENCHES)
 
 # ----------------------------------------------------------------------------
 # Whole-circuit bench at one corner
@@ -28,7 +31,7 @@ $(BENCHES): netlist
 # Sequencer netlist
 # ----------------------------------------------------------------------------
 
-netlist: build/lavis_sequencer.sp
+netlist: build/lavis_sequencer.sp build/lavis_oxide.sp
 
 build/lavis_sequencer.json: rtl/lavis_sequencer.sv flow/synth.tcl
 	mkdir -p build
@@ -38,6 +41,14 @@ build/lavis_sequencer.sp: build/lavis_sequencer.json scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py build/lavis_sequencer.json \
 	    --cells $(STDCELLS)/spice/sg13g2_stdcell.spice \
 	    --top lavis_sequencer --ports "clk rst_n pd trig sw_ok en ready" -o $@
+
+# Gate-oxide probes of the HBM benches, one per block of the macro
+build/lavis_oxide.sp build/lavis_oxide.json: build/lavis_sequencer.sp cells/lavis.sp $(wildcard cells/lavis_*.sp) scripts/oxide_probes.py
+	$(PYTHON) scripts/oxide_probes.py cells/lavis.sp $(wildcard cells/lavis_*.sp) \
+	    build/lavis_sequencer.sp $(STDCELLS)/spice/sg13g2_stdcell.spice \
+	    --top lavis --instance x1 --nets "pad ain vdd 0 pd clk rst_n ready" \
+	    --blocks lavis_detector,lavis_gating,lavis_switch,lavis_sequencer \
+	    --except xmn,xmp -o build/lavis_oxide.sp --json build/lavis_oxide.json
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -59,6 +70,17 @@ test:
 	$(MAKE) netlist
 	$(MAKE) check
 	$(MAKE) signoff
+
+# Shortest bench of each block at the crossings of the ranges, outside CI.
+# Each bench's table lands in build/crossings/BENCH/spec/table.md.
+crossings: netlist
+	@for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench"; \
+	    signoff sim crossings/lavis.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        --out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 \
+	        || echo "crossings: $$bench did not finish, see build/crossings.$$bench.log"; \
+	    grep -E "^row |^$$bench " build/crossings.$$bench.log; \
+	done
 
 clean:
 	rm -rf build spec

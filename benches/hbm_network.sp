@@ -4,18 +4,33 @@
 
 .include ../cells/lavis.sp
 .include converter.sp
+.include ../build/lavis_oxide.sp
+
+* ----------------------------------------------------------------------------
+* Case
+* ----------------------------------------------------------------------------
+
+* powered   supply relay closed and reset released before the zap
+* pd_high   pd asserted from the start
+* clocked   clock running until 100 ns before the zap
+.param powered = 1
+.param pd_high = 0
+.param clocked = 1
+.param lhbm    = 7.5u
+.param tzap    = 1u
+.csparam tzap  = {tzap}
 
 * ----------------------------------------------------------------------------
 * Supply, disconnected before the zap
 * ----------------------------------------------------------------------------
 
-* In the unpowered case the supply relay never closes, so the macro and
-* the sequencer start from zero. The relay and its 1 ohm are one tester
-* conductance, a behavioural element outside the macro, that falls to zero
-* in 1 ns. A hard switch in series with a resistor left a node without
-* capacitance, and a 0.1 ohm switch alone stalled the time step on a clock
-* edge during the wake-up.
-Vsup     sup     0 {vdd}
+* In the unpowered case the supply relay never closes and the supply is at
+* 0 V, so the macro and the sequencer start from zero. The relay and its
+* 1 ohm are one tester conductance, a behavioural element outside the
+* macro, that falls to zero in 1 ns. A hard switch in series with a
+* resistor left a node without capacitance, and a 0.1 ohm switch alone
+* stalled the time step on a clock edge during the wake-up.
+Vsup     sup     0 {powered*vdd}
 Bsup     sup     vdd i = v(sup_on)*v(sup, vdd)
 Rsup_off sup     vdd 1e9
 Vsup_on  sup_on  0 pwl(0 {powered} {tzap-50n} {powered} {tzap-49n} 0)
@@ -30,16 +45,19 @@ Vbench   vbench  0 {vdd}
 * ignores its clock in READY anyway.
 Vlow     tie_low  0 0
 Vrst     rst_in   0 pwl(0 0 20n 0 21n {powered*vdd})
+Vpd      pd_in    0 {pd_high*vdd}
 Vclk     clk_raw  0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
-Vclk_on  clk_on   0 pwl(0 0 50n 0 51n {powered*vdd} {tzap-100n} {powered*vdd} {tzap-99n} 0)
+Vclk_on  clk_on   0 pwl(0 0 50n 0 51n {clocked*vdd} {tzap-100n} {clocked*vdd} {tzap-99n} 0)
 Xready_b ready_b  ready vbench 0 sg13g2_inv_1
 Xclkg    clk_in   clk_raw clk_on ready_b vbench 0 sg13g2_and3_1
 Xclk     clk      clk_in  vbench 0 sg13g2_buf_1
 Xrst     rst_n    rst_in  vbench 0 sg13g2_buf_1
-Xpd      pd       tie_low vbench 0 sg13g2_buf_1
+Xpd      pd       pd_in   vbench 0 sg13g2_buf_1
 
+* The sampler is open and the CDAC held cleared, since a floating top plate
+* has no operating point.
 Xsample  sample     tie_low vbench 0 sg13g2_buf_1
-Xclrlow  clear_low  tie_low vbench 0 sg13g2_buf_1
+Xclrlow  clear_low  vbench  vbench 0 sg13g2_buf_1
 Xclrhi   clear_high tie_low vbench 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
@@ -48,13 +66,19 @@ Xclrhi   clear_high tie_low vbench 0 sg13g2_buf_1
 
 * The 100 pF charged to the zap voltage is replaced by its equivalent, an
 * uncharged 100 pF in series with a step of the zap voltage. It passes the
-* same current into the pad, and needs no tester relay, whose off
-* resistance fed the pad about 2 uA before the zap. The case without the
-* standard's 7.5 uH keeps 1 pH, and the step takes 10 ps.
+* same current into the pad. The case without the standard's 7.5 uH keeps
+* 1 pH, and the step takes 10 ps.
 Vzap     charge   0 pwl(0 0 {tzap} 0 {tzap+10p} {vzap})
 Chbm     charge   zap 100p
 Lhbm     zap      zap_l {lhbm}
 Rhbm     zap_l    pad 1.5k
+
+* The pad sits at VDD before a powered zap, the highest level that ain can
+* start from, and at 0 V before an unpowered one. 1 MOhm defines the pad's
+* operating point and carries 5 uA at the 5 V peak, nothing against the
+* 1.33 A of the zap.
+Vpre     pre      0 {powered*vdd}
+Rpre     pre      pad 1meg
 
 * ----------------------------------------------------------------------------
 * Macro and converter load

@@ -9,12 +9,13 @@ Lavis design review record
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had no part in it.
-Each finding below was worked by hand from the specification, the plan and the
-PDK's device data. The fix is in the plan and in the circuits, and the last
-column names the bench row or test of this project that exercises the failing
-case. A row that is not met yet is listed in the pending list of the sign-off
-configuration with its figure and reason.
+The plan was checked against the specification before design work. Each
+DR finding below is a concrete case computed from the specification, the plan,
+device figures read from the kit's model files, single-device operating points
+in ngspice and the standard-cell Liberty files. The fix is in the plan and in
+the circuits, and the last column names the bench row or test of this project
+that exercises the failing case. A row that is not met yet is listed in the
+pending list of the sign-off configuration with its figure and reason.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +141,8 @@ configuration with its figure and reason.
 2 Checked and found sound
 =========================
 
-The reviewers recomputed the clamp leakage (about 28 nA for 4000 um at fast
-and 85 C against 10 uA), the standard-cell leakage (0.47 nA a flip-flop), the
-settle row's own case (a time constant of about 6 ns near VDD), the switch
-resistance with the pMOS well on its source, and the CPU time of a whole
-sign-off run, and found each of them closing.
+The same data gave closing figures for the clamp leakage (about 28 nA for
+4000 um at fast and 85 C against 10 uA), the standard-cell leakage (0.47 nA a
+flip-flop), the settle row's own case (a time constant of about 6 ns near
+VDD), the switch resistance with the pMOS well on its source, and the CPU
+time of a whole sign-off run.

@@ -1,0 +1,21 @@
+* ============================================================================
+* kickback_reverse.sp  Well 0.25 V above vdd, gp at well + -0.5 V, nx at well + -0.6 V
+* ============================================================================
+
+.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well
+Xswitch well vss lavis_stub_switch
+Rswitch pad   ain 500
+Rok     sw_ok vdd 1
+Vwell   well  vdd 0.25
+.ends lavis_analog
+
+.subckt lavis_stub_switch well vss
+Vgate gp well -0.5
+Vnx   nx well -0.6
+Rgp   gp vss 1meg
+Rnx   nx vss 1meg
+.ends lavis_stub_switch
+
+.subckt lavis_converter ain top vdd vss sample clear_low clear_high
+Rtop top vss 1meg
+.ends lavis_converter

@@ -1,0 +1,13 @@
+* ============================================================================
+* settle_rc.sp  3.7 kOhm switch into 4 pF, tau of 18.8 ns with the source
+* ============================================================================
+
+.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well
+Rswitch pad   ain 3.7k
+Rok     sw_ok vdd 1
+.ends lavis_analog
+
+.subckt lavis_converter ain top vdd vss sample clear_low clear_high
+Rsample ain top 1m
+Ccdac   top vss 4p
+.ends lavis_converter

@@ -1,0 +1,138 @@
+# ============================================================================
+# test_bench_measures.py  Known answers for the benches' own measurements
+# ============================================================================
+#
+# Each test runs a bench deck unchanged except for its circuit: the macro and
+# the converter are replaced by ideal stand-ins from tests/cases/measures,
+# whose figure is known in closed form.
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+STUBS = ROOT / "tests" / "cases" / "measures"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+
+CIRCUIT_INCLUDES = re.compile(r"^\.include\s+(\.\./cells/lavis\.sp|converter\.sp|\.\./build/\S+)\s*$",
+                              re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+# ----------------------------------------------------------------------------
+# Harness
+# ----------------------------------------------------------------------------
+
+def run_deck(tmp_path, bench, stub, vdd=1.2):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not STDCELLS.is_file():
+        pytest.fail(f"kit standard cells missing: {STDCELLS}")
+
+    title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+    count = len(CIRCUIT_INCLUDES.findall(body))
+    assert count >= 1, f"{bench}.sp includes no circuit to replace"
+    body = CIRCUIT_INCLUDES.sub("", body, count=count)
+
+    header = "\n".join([
+        f".lib {MODELS}/cornerMOSlv.lib mos_tt",
+        f".lib {MODELS}/cornerMOShv.lib mos_tt",
+        f".include {STDCELLS}",
+        f".include {STUBS / stub}",
+        ".option method=gear reltol=1e-4",
+        ".temp 27",
+        f".param vdd={vdd}",
+    ])
+    (tmp_path / "run.sp").write_text(f"{title}\n{header}\n{body}")
+    (tmp_path / ".spiceinit").write_text(
+        "".join(f"osdi {OSDI / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
+        + "set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=600)
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)
+               if re.fullmatch(r"[-+0-9.eE]+", value)}
+    return result, figures
+
+
+def figure(tmp_path, bench, stub, name, **keywords):
+    result, figures = run_deck(tmp_path, bench, stub, **keywords)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert name in figures, f"{bench} printed no {name}"
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# ron: dV/dI over the sweep
+# ----------------------------------------------------------------------------
+
+def test_ron_of_a_500_ohm_resistor(tmp_path):
+    figures = figure(tmp_path, "ron", "ron_flat.sp", "ron_max_ohm")
+    assert figures["ron_max_ohm"] == pytest.approx(500, rel=0.01)
+
+
+def test_ron_worst_at_the_top(tmp_path):
+    figures = figure(tmp_path, "ron", "ron_rising.sp", "ron_max_ohm")
+    assert figures["ron_max_ohm"] == pytest.approx(900, rel=0.02)
+    assert figures["ron_max_at_v"] > 1.1
+
+
+def test_ron_worst_at_the_bottom(tmp_path):
+    figures = figure(tmp_path, "ron", "ron_falling.sp", "ron_max_ohm")
+    assert figures["ron_max_ohm"] == pytest.approx(900, rel=0.02)
+    assert figures["ron_max_at_v"] < 0.05
+
+
+# ----------------------------------------------------------------------------
+# settle: error at the CDAC 100 ns after the step
+# ----------------------------------------------------------------------------
+
+def settle_error_lsb(vdd=1.2, resistance=1e3 + 3.7e3, capacitance=4e-12):
+    """1 ns source ramp into one RC, error 100.5 ns after the ramp starts."""
+    tau = resistance*capacitance
+    ramp = 1e-9
+    residue = (tau/ramp)*(math.exp(ramp/tau) - 1)*math.exp(-100.5e-9/tau)
+    return residue*1024
+
+
+def test_settle_error_of_an_rc(tmp_path):
+    expected = settle_error_lsb()
+    assert 4 < expected < 6
+    figures = figure(tmp_path, "settle", "settle_rc.sp", "error_lsb")
+    assert figures["error_lsb"] == pytest.approx(expected, rel=0.03)
+
+
+def test_settle_fails_with_the_switch_unfinished(tmp_path):
+    result, figures = run_deck(tmp_path, "settle", "settle_off.sp")
+    assert result.returncode != 0
+    assert "error_lsb" not in figures
+
+
+# ----------------------------------------------------------------------------
+# kickback: largest junction-to-well forward bias
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("stub", ["kickback_gate.sp", "kickback_nx.sp"])
+def test_kickback_takes_the_largest_term(tmp_path, stub):
+    figures = figure(tmp_path, "kickback", stub, "well_forward_v")
+    assert figures["well_forward_v"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_kickback_reverse_bias_is_negative(tmp_path):
+    figures = figure(tmp_path, "kickback", "kickback_reverse.sp", "well_forward_v")
+    assert figures["well_forward_v"] == pytest.approx(-0.25, abs=0.005)
+
+
+def test_kickback_fails_without_a_probed_node(tmp_path):
+    result, figures = run_deck(tmp_path, "kickback", "kickback_no_nx.sp")
+    assert result.returncode != 0
+    assert "well_forward_v" not in figures
