@@ -96,8 +96,18 @@ if tend < 6.499u
 end
 let half = v(vbench)[0]/2
 let lsb = v(vbench)[0]/1024
+let tready = -1
+let tfirst = -1
 meas tran tready when v(ready)=$&half rise=1
 meas tran tfirst when v(sample)=$&half rise=1
+if tready < 0
+  echo "error: ready never rose"
+  quit 1
+end
+if tfirst < 0
+  echo "error: the sampler never closed"
+  quit 1
+end
 if tready > tfirst
   echo "error: ready rose after the first conversion"
   quit 1
@@ -105,7 +115,12 @@ end
 let worst = 0
 let k = 1
 while k <= 8
+  let tk = -1
   meas tran tk when v(sample)=$&half fall=$&k
+  if tk < 0
+    echo "error: no sampling instant $&k"
+    quit 1
+  end
   meas tran vtop find v(top) at=$&tk
   meas tran vsrc find v(src) at=$&tk
   let err = abs(vtop - vsrc)/lsb

@@ -136,3 +136,22 @@ def test_kickback_fails_without_a_probed_node(tmp_path):
     result, figures = run_deck(tmp_path, "kickback", "kickback_no_nx.sp")
     assert result.returncode != 0
     assert "well_forward_v" not in figures
+
+
+# ----------------------------------------------------------------------------
+# system: worst sampled error over the conversions
+# ----------------------------------------------------------------------------
+
+def test_system_worst_sampled_error(tmp_path):
+    # The full-scale steps (0.57 to 1.0 VDD onto a CDAC cleared to 0 V, and
+    # 1.0 to 0 VDD onto one cleared to VDD) settle for the 125 ns sampling
+    # window through 1 kOhm + 5.25 kOhm into 4 pF.
+    expected = 1024*math.exp(-125e-9/25e-9)
+    figures = figure(tmp_path, "system", "system_rc.sp", "error_lsb")
+    assert figures["error_lsb"] == pytest.approx(expected, rel=0.05)
+
+
+def test_system_fails_when_ready_never_rises(tmp_path):
+    result, figures = run_deck(tmp_path, "system", "system_late.sp")
+    assert result.returncode != 0
+    assert "error_lsb" not in figures
