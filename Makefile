@@ -9,7 +9,7 @@ CONFIG    := signoff/lavis.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT  ?= /opt/pdk
 STDCELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-BENCHES   := hbm hbm_neg ron settle kickback trigger clamp wake supply system
+BENCHES   := hbm hbm_idle hbm_neg hbm_neg_idle ron settle kickback trigger clamp wake supply system
 
 export PDK_ROOT
 

@@ -7,10 +7,13 @@
 *   2  power-down   pd asserted from the start, sequencer cleared
 *   3  mid-wake     zap 150 ns after en rises, ready still low
 *   4  unpowered    supply at 0 V, reset never released
-* The mid-wake zap time comes from the en rise of the first awake case,
-* since every case runs the same stimulus up to its zap.
+* A deck runs two of them, mode_first then mode_second. The mid-wake zap
+* time comes from the en rise of the awake case run before it, since both
+* run the same stimulus up to the zap.
 
-.csparam vzap      = {vzap}
+.csparam vzap        = {vzap}
+.csparam mode_first  = {mode_first}
+.csparam mode_second = {mode_second}
 .csparam vdd_level = {vdd}
 
 .control
@@ -24,22 +27,26 @@ let en_rise        = -1
 let case_number    = 0
 let half           = 0.5*vdd_level
 
-foreach mode 1 2 3 4
+foreach slot 1 2
   foreach inductance 7.5u 1p
+    let mode = mode_first
+    if $slot = 2
+      let mode = mode_second
+    end
 
     * Case set-up
     let tz = 1u
-    if $mode = 1
+    if mode = 1
       alterparam powered = 1
       alterparam pd_high = 0
       alterparam clocked = 1
     end
-    if $mode = 2
+    if mode = 2
       alterparam powered = 1
       alterparam pd_high = 1
       alterparam clocked = 0
     end
-    if $mode = 3
+    if mode = 3
       if en_rise < 0
         echo "error: no en rise from the awake case"
         quit 1
@@ -49,7 +56,7 @@ foreach mode 1 2 3 4
       alterparam pd_high = 0
       alterparam clocked = 1
     end
-    if $mode = 4
+    if mode = 4
       alterparam powered = 0
       alterparam pd_high = 0
       alterparam clocked = 0
@@ -76,9 +83,9 @@ foreach mode 1 2 3 4
     meas tran pad_before   find v(pad)                    at=$&tbefore
     meas tran ain_before   find v(ain)                    at=$&tbefore
     meas tran gn_before    find v(x1.xanalog.xswitch.gn)  at=$&tbefore
-    echo "case mode=$mode L=$inductance before the zap: vdd $&vdd_before V, ready $&ready_before V, en $&en_before V, pad $&pad_before V, ain $&ain_before V, gn $&gn_before V"
+    echo "case mode=$&mode L=$inductance before the zap: vdd $&vdd_before V, ready $&ready_before V, en $&en_before V, pad $&pad_before V, ain $&ain_before V, gn $&gn_before V"
 
-    if $mode = 1
+    if mode = 1
       if ready_before < half
         echo "error: the macro was not ready before the zap"
         quit 1
@@ -92,7 +99,7 @@ foreach mode 1 2 3 4
         end
       end
     end
-    if $mode = 2
+    if mode = 2
       if en_before > 0.1*vdd_level
         echo "error: en was high in power-down"
         quit 1
@@ -102,7 +109,7 @@ foreach mode 1 2 3 4
         quit 1
       end
     end
-    if $mode = 3
+    if mode = 3
       if en_before < half
         echo "error: en was low before the mid-wake zap"
         quit 1
@@ -112,7 +119,7 @@ foreach mode 1 2 3 4
         quit 1
       end
     end
-    if $mode = 4
+    if mode = 4
       if vdd_before > 0.1
         echo "error: the unpowered macro had $&vdd_before V on vdd"
         quit 1
@@ -145,12 +152,12 @@ foreach mode 1 2 3 4
     end
     let gn_rise = gn_max - gn_before
 
-    echo "case mode=$mode L=$inductance: ain $&ain_min to $&ain_max V, pad $&pad_min to $&pad_max V, vdd peak $&vdd_max V, gn rise $&gn_rise V"
+    echo "case mode=$&mode L=$inductance: ain $&ain_min to $&ain_max V, pad $&pad_min to $&pad_max V, vdd peak $&vdd_max V, gn rise $&gn_rise V"
 
     * Waveforms of every thin device for the oxide figures
     let case_number = case_number + 1
     set raw_name = "oxide_case$&case_number"
-    echo "$raw_name is mode=$mode L=$inductance"
+    echo "$raw_name is mode=$&mode L=$inductance"
     write $raw_name
 
     let node_peak_v    = max(node_peak_v, ain_max)

@@ -1,14 +1,17 @@
-Lavis human-body model, -2 kV into the pad, VDD floating
+Lavis human-body model, -2 kV into the pad, awake and mid-wake
 * ============================================================================
-* hbm_neg.sp  Negative HBM zap into the pad, VDD floating
+* hbm_neg.sp  Negative HBM zap, awake and mid-wake, VDD floating
 * ============================================================================
 
-.param vzap = -2000
+.param vzap        = -2000
+.param mode_first  = 1
+.param mode_second = 3
 
-* The clamp switches in the decaying current of the zap's tail, where the
-* default truncation error tolerance stops the transient with 'timestep
-* too small'.
-.option trtol=3
+* The clamp switches in the decaying current of the zap's tail, and the
+* wake-up runs with the pad held just below vdd. With the default
+* truncation error tolerance, or with 3, both stopped with 'timestep too
+* small' at some corner.
+.option trtol=1
 
 .include hbm_network.sp
 .include hbm_cases.sp

@@ -1,0 +1,19 @@
+Lavis human-body model, -2 kV into the pad, power-down and unpowered
+* ============================================================================
+* hbm_neg_idle.sp  Negative HBM zap, power-down and unpowered
+* ============================================================================
+
+.param vzap        = -2000
+.param mode_first  = 2
+.param mode_second = 4
+
+* The clamp switches in the decaying current of the zap's tail, and the
+* wake-up runs with the pad held just below vdd. With the default
+* truncation error tolerance, or with 3, both stopped with 'timestep too
+* small' at some corner.
+.option trtol=1
+
+.include hbm_network.sp
+.include hbm_cases.sp
+
+.end
