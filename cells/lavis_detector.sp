@@ -67,4 +67,22 @@ XMp4 trig trig_b vdd vdd sg13_lv_pmos w=400u l=0.13u ng=40 $ 8 pF of clamp gate 
 XCy  vdd  edge cap_cmim w=16u l=16u                   $ 0.38 pF, 0.75 of edge against the XMq gates
 XRy  edge vss  vss rppd w=0.5u l=35u b=0              $ 18 kOhm, 10 ns with the node capacitance
 XMq  trig_b edge vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ ten times XMp3, fires at edge near 1 V
+
+* ----------------------------------------------------------------------------
+* Hold
+* ----------------------------------------------------------------------------
+
+* The string's sense node settles in about 40 ns, longer than the edge
+* pulse, and in that gap the clamp gate fell behind VDD. The edge pulse
+* therefore also empties hold_b, which refills through 1 MOhm and keeps the
+* first stage low for about 100 ns. hold_b sits on a capacitor to vdd, so it
+* follows any supply ramp and never fires on power-up. The capacitor is a
+* thick-oxide gate, because a MIM plate here, with its 55 mOhm series
+* resistance, stalled the time step on clock edges elsewhere in the macro.
+XCh  vdd    hold_b vdd vdd sg13_hv_pmos w=10u l=3u ng=2  $ about 140 fF in inversion, 100 to 150 ns with XRh2
+XRh2 vdd    hold_b vss rppd w=0.5u l=97u b=19            $ 1 MOhm
+XMe  hold_b edge   vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ empties XCh within the edge pulse
+XMhp hold   hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMhn hold   hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMa  a      hold   vss vss sg13_lv_nmos w=2u l=0.13u ng=1    $ beats XCa while VDD still rises
 .ends lavis_detector
