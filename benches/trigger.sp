@@ -54,7 +54,10 @@ save v(vdd) v(x1.trig)
 + @n.x1.xanalog.xclamp.xm4.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm5.nsg13_hv_nmos[ids]
 + @n.x1.xanalog.xclamp.xm6.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids]
 + @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
-tran 1n 8u 0 2n
+* The macro starts with every node at 0 V, as after a long time without
+* supply. With VDD at zero no device conducts and most internal nodes have
+* no DC path, so an operating point would rest on gmin alone.
+tran 1n 8u 0 2n uic
 
 let iclamp = @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm1.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm2.nsg13_hv_nmos[ids]
@@ -63,6 +66,15 @@ let iclamp = @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
 let trig_excess = v(x1.trig) - 0.5*v(vdd)
+
+* State before the trigger, with VDD at the top of its operating range
+meas tran t_supply when v(vdd)=1.32 rise=1
+meas tran pre_trig find v(x1.trig) at=$&t_supply
+echo "at VDD = 1.32 V on the way up: trig $&pre_trig V"
+if pre_trig > 0.66
+  echo "error: trig was high at VDD = 1.32 V before the trigger"
+  quit 1
+end
 
 let trigger_v = -1
 let release_v = -1
