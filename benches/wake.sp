@@ -1,4 +1,4 @@
-Lavis wake-up from power-down and after pd and trig pulses
+Lavis wake-up from power-down at the worst clock phase
 * ============================================================================
 * wake.sp  Power-down release to ready, Ron at ready
 * ============================================================================
@@ -10,24 +10,13 @@ Lavis wake-up from power-down and after pd and trig pulses
 * Timing
 * ----------------------------------------------------------------------------
 
-* Every release falls a few ns after a rising clk edge, the worst phase for
-* the reset synchroniser, or at a later phase of the cycle. Pulses are 20,
-* 60 and 150 ns long, first on pd, then on trig.
-.param tperiod = 62.5n
-.param trelease0 = {16*tperiod + 2n}
-.param tend1 = {40*tperiod + 2n}
-.param tend2 = {64*tperiod + 20n}
-.param tend3 = {88*tperiod + 40n}
-.param tend4 = {112*tperiod + 2n}
-.param tend5 = {136*tperiod + 20n}
-.param tend6 = {160*tperiod + 40n}
-.param tstop = {184*tperiod}
-.csparam tstop = {tstop}
-
-* At fast the default iteration limit stops the transient with 'timestep
-* too small' on the 150 ns pd pulse. More iterations a time point, with a
-* tighter charge tolerance, cost about twice the CPU time.
-.option itl4=100 chgtol=1e-16
+* pd falls 2 ns after a rising clk edge, the worst phase for the reset
+* synchroniser.
+.param tperiod  = 62.5n
+.param trelease = {16*tperiod + 2n}
+.param tstop    = {trelease + 1.5u}
+.csparam trelease = {trelease}
+.csparam tstop    = {tstop}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -43,29 +32,15 @@ Vcopy  vcopy  0 {vdd}
 
 Vclk   clk_in 0 pulse(0 {vdd} 0 1n 1n {tperiod/2-1n} {tperiod})
 Vrst   rst_in 0 pwl(0 0 100n 0 101n {vdd})
-Vpd    pd_in  0 pwl(0 {vdd} {trelease0} {vdd} {trelease0+1n} 0
-+ {tend1-20n} 0 {tend1-19n} {vdd} {tend1} {vdd} {tend1+1n} 0
-+ {tend2-60n} 0 {tend2-59n} {vdd} {tend2} {vdd} {tend2+1n} 0
-+ {tend3-150n} 0 {tend3-149n} {vdd} {tend3} {vdd} {tend3+1n} 0)
+Vpd    pd_in  0 pwl(0 {vdd} {trelease} {vdd} {trelease+1n} 0)
 Xclk   clk   clk_in vbench 0 sg13g2_buf_1
 Xrst   rst_n rst_in vbench 0 sg13g2_buf_1
 Xpd    pd    pd_in  vbench 0 sg13g2_buf_1
 
-* A bench nMOS overpowers the detector's trig_b driver for the length of the
-* pulse, so trig and trig_b both pulse as they would on a short stress. The
-* detector's own release takes about 250 ns, too slow to make short pulses.
-Vinj   inj_in 0 pwl(0 0
-+ {tend4-20n} 0 {tend4-19n} {vdd} {tend4} {vdd} {tend4+1n} 0
-+ {tend5-60n} 0 {tend5-59n} {vdd} {tend5} {vdd} {tend5+1n} 0
-+ {tend6-150n} 0 {tend6-149n} {vdd} {tend6} {vdd} {tend6+1n} 0)
-Xinj   inj inj_in vbench 0 sg13g2_buf_1
-XMinj  x1.xanalog.trig_b inj 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
-
-* The CDAC stays cleared, since a floating top plate has no operating point
-* at slow.
-Vlow   tie_low 0 0
+* The CDAC stays cleared, so its top plate has a DC path.
+Vlow    tie_low    0 0
 Xsample sample     tie_low vbench 0 sg13g2_buf_1
-Xclrlow clear_low  vbench    vbench 0 sg13g2_buf_1
+Xclrlow clear_low  vbench  vbench 0 sg13g2_buf_1
 Xclrhi  clear_high tie_low vbench 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
@@ -82,14 +57,15 @@ Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
 * Frozen copy of the switch
 * ----------------------------------------------------------------------------
 
-* After the transient, the gate and well voltages taken at each rise of
-* ready are forced onto a second switch, whose Ron is then swept from 0 V to
-* VDD. Its own drivers are enabled, so they agree with the forced nodes.
+* After the transient, the gate and well voltages taken when ready rises
+* are forced onto a second switch, whose Ron is then swept from 0 V to VDD.
+* During the transient the copy is held open with its well at vcopy, so no
+* junction of the copy is forward biased.
 Xfrozen pad_f ain_f vcopy 0 vcopy trig_f well_f ok_f lavis_switch
-Vtrig_f trig_f 0 0
+Vtrig_f trig_f     0 0
 Vgn_f   xfrozen.gn 0 0
-Vgp_f   xfrozen.gp 0 0
-Vwell_f well_f     0 0
+Vgp_f   xfrozen.gp 0 {vdd}
+Vwell_f well_f     0 {vdd}
 Vpad_f  pad_f      0 0
 Vtest_f ain_f pad_f 1m
 
@@ -98,7 +74,8 @@ Vtest_f ain_f pad_f 1m
 * ----------------------------------------------------------------------------
 
 .control
-save i(vtest_f) v(pd) v(ready) v(x1.trig) v(vbench) v(x1.xanalog.xswitch.gn) v(x1.xanalog.xswitch.gp) v(x1.well)
+save i(vtest_f) v(pd) v(ready) v(x1.trig) v(x1.xanalog.en_sw) v(vbench)
++ v(x1.xanalog.xswitch.gn) v(x1.xanalog.xswitch.gp) v(x1.well)
 tran 2n $&tstop
 let tend = time[length(time) - 1]
 if tend < tstop - 1n
@@ -108,59 +85,57 @@ end
 let half = v(vbench)[0]/2
 let supply = v(vbench)[0]
 
-* Release instants, the first fall of pd and the end of each pulse
-meas tran trel1 when v(pd)=$&half fall=1
-meas tran trel2 when v(pd)=$&half fall=2
-meas tran trel3 when v(pd)=$&half fall=3
-meas tran trel4 when v(pd)=$&half fall=4
-meas tran trel5 when v(x1.trig)=$&half fall=1
-meas tran trel6 when v(x1.trig)=$&half fall=2
-meas tran trel7 when v(x1.trig)=$&half fall=3
-meas tran ttrig_high when v(x1.trig)=$&half rise=1
-compose releases values $&trel1 $&trel2 $&trel3 $&trel4 $&trel5 $&trel6 $&trel7
-
-* trig must stay low until the first injected pulse.
-if ttrig_high < trel4
-  echo "error: trig rose before the injected pulses"
+* State before the release
+meas tran pre_ready   find v(ready)     at=$&trelease
+meas tran pre_trig    find v(x1.trig)   at=$&trelease
+meas tran pre_en_sw   find v(x1.xanalog.en_sw)  at=$&trelease
+echo "before release: ready $&pre_ready V, trig $&pre_trig V, en_sw $&pre_en_sw V"
+if pre_ready > 0.1*supply
+  echo "error: ready was high in power-down"
+  quit 1
+end
+if pre_trig > 0.1*supply
+  echo "error: trig was high before the release"
+  quit 1
+end
+if pre_en_sw > 0.1*supply
+  echo "error: the switch was enabled in power-down"
   quit 1
 end
 
-let worst_ns = 0
-let worst_ron = 0
-let k = 0
-while k < 7
-  let start = releases[k]
-  let tk = 0
-  meas tran tk when v(ready)=$&half rise=1 from=$&start
-  if tk <= start
-    echo "error: ready did not rise after release $&k"
-    quit 1
-  end
-  meas tran gn_k find v(x1.xanalog.xswitch.gn) at=$&tk
-  meas tran gp_k find v(x1.xanalog.xswitch.gp) at=$&tk
-  meas tran well_k find v(x1.well) at=$&tk
-  let delay_ns = (tk - start)*1e9
-  if delay_ns > worst_ns
-    let worst_ns = delay_ns
-  end
-  alter vgn_f dc = $&gn_k
-  alter vgp_f dc = $&gp_k
-  alter vwell_f dc = $&well_k
-  dc vpad_f 0 $&supply 0.01
-  let ron = 1m/abs(i(vtest_f))
-  let ron_dc = vecmax(ron)
-  set ron_value = $&ron_dc
-  setplot tran1
-  let ron_k = $ron_value
-  echo "release $&k to ready $&delay_ns ns, Ron at ready $&ron_k ohm"
-  if ron_k > worst_ron
-    let worst_ron = ron_k
-  end
-  let k = k + 1
+let start = -1
+let tready = -1
+meas tran start when v(pd)=$&half fall=1
+meas tran tready when v(ready)=$&half rise=1 from=$&start
+if start < 0
+  echo "error: pd never fell"
+  quit 1
+end
+if tready <= start
+  echo "error: ready did not rise after the release"
+  quit 1
+end
+meas tran trig_max max v(x1.trig) from=0 to=$&tready
+if trig_max > 0.1*supply
+  echo "error: trig rose during the wake-up"
+  quit 1
 end
 
-echo "ready_ns = $&worst_ns"
-echo "ron_at_ready_ohm = $&worst_ron"
+meas tran gn_at   find v(x1.xanalog.xswitch.gn) at=$&tready
+meas tran gp_at   find v(x1.xanalog.xswitch.gp) at=$&tready
+meas tran well_at find v(x1.well)       at=$&tready
+let ready_ns = (tready - start)*1e9
+set ready_value = $&ready_ns
+
+alter vgn_f   dc = $&gn_at
+alter vgp_f   dc = $&gp_at
+alter vwell_f dc = $&well_at
+dc vpad_f 0 $&supply 0.01
+let ron = 1m/abs(i(vtest_f))
+let ron_dc = vecmax(ron)
+
+echo "ready_ns = $ready_value"
+echo "ron_at_ready_ohm = $&ron_dc"
 .endc
 
 .end

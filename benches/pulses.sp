@@ -1,0 +1,181 @@
+Lavis wake-up after short pd and trig pulses
+* ============================================================================
+* pulses.sp  Ready and Ron after pd and trig pulses of 20 to 150 ns
+* ============================================================================
+
+.include ../cells/lavis.sp
+.include converter.sp
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+
+* The macro wakes once, then takes pulses of 20, 60 and 150 ns, first on
+* pd, then on trig. Each pulse ends 2, 20 or 40 ns after a rising clk edge,
+* and each starts once ready has been high for several hundred ns.
+.param tperiod  = 62.5n
+.param trelease = {16*tperiod + 2n}
+.param tend1    = {40*tperiod + 2n}
+.param tend2    = {64*tperiod + 20n}
+.param tend3    = {88*tperiod + 40n}
+.param tend4    = {112*tperiod + 2n}
+.param tend5    = {136*tperiod + 20n}
+.param tend6    = {160*tperiod + 40n}
+.param tstop    = {184*tperiod}
+.csparam tend1 = {tend1}
+.csparam tstop = {tstop}
+
+* At fast the transient stops with 'timestep too small' at the start of the
+* 150 ns pd pulse, reported at the internal node of the clk buffer. More
+* iterations a time point, with a tighter charge tolerance, get past it at
+* about twice the CPU time.
+.option itl4=100 chgtol=1e-16
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+Vdd    vdd    0 {vdd}
+Vbench vbench 0 {vdd}
+Vcopy  vcopy  0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Logic inputs through kit buffers
+* ----------------------------------------------------------------------------
+
+Vclk   clk_in 0 pulse(0 {vdd} 0 1n 1n {tperiod/2-1n} {tperiod})
+Vrst   rst_in 0 pwl(0 0 100n 0 101n {vdd})
+Vpd    pd_in  0 pwl(0 {vdd} {trelease} {vdd} {trelease+1n} 0
++ {tend1-20n} 0 {tend1-19n} {vdd} {tend1} {vdd} {tend1+1n} 0
++ {tend2-60n} 0 {tend2-59n} {vdd} {tend2} {vdd} {tend2+1n} 0
++ {tend3-150n} 0 {tend3-149n} {vdd} {tend3} {vdd} {tend3+1n} 0)
+Xclk   clk   clk_in vbench 0 sg13g2_buf_1
+Xrst   rst_n rst_in vbench 0 sg13g2_buf_1
+Xpd    pd    pd_in  vbench 0 sg13g2_buf_1
+
+* A bench nMOS overpowers the detector's trig_b driver for the length of the
+* pulse, so trig and trig_b both pulse as they would on a short stress. The
+* detector's own release takes hundreds of ns, too slow to make short pulses.
+Vinj   inj_in 0 pwl(0 0
++ {tend4-20n} 0 {tend4-19n} {vdd} {tend4} {vdd} {tend4+1n} 0
++ {tend5-60n} 0 {tend5-59n} {vdd} {tend5} {vdd} {tend5+1n} 0
++ {tend6-150n} 0 {tend6-149n} {vdd} {tend6} {vdd} {tend6+1n} 0)
+Xinj   inj inj_in vbench 0 sg13g2_buf_1
+XMinj  x1.xanalog.trig_b inj 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+
+* The CDAC stays cleared, so its top plate has a DC path.
+Vlow    tie_low    0 0
+Xsample sample     tie_low vbench 0 sg13g2_buf_1
+Xclrlow clear_low  vbench  vbench 0 sg13g2_buf_1
+Xclrhi  clear_high tie_low vbench 0 sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Source, macro and converter
+* ----------------------------------------------------------------------------
+
+Vsrc   src 0 {0.57*vdd}
+Rsrc   src pad 1k
+
+X1     pad ain vdd 0 pd clk rst_n ready lavis
+Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
+
+* ----------------------------------------------------------------------------
+* Frozen copy of the switch
+* ----------------------------------------------------------------------------
+
+* After the transient, the gate and well voltages taken at each rise of
+* ready are forced onto a second switch, whose Ron is then swept from 0 V to
+* VDD. During the transient the copy is held open with its well at vcopy.
+Xfrozen pad_f ain_f vcopy 0 vcopy trig_f well_f ok_f lavis_switch
+Vtrig_f trig_f     0 0
+Vgn_f   xfrozen.gn 0 0
+Vgp_f   xfrozen.gp 0 {vdd}
+Vwell_f well_f     0 {vdd}
+Vpad_f  pad_f      0 0
+Vtest_f ain_f pad_f 1m
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+
+.control
+save i(vtest_f) v(pd) v(ready) v(x1.trig) v(vbench)
++ v(x1.xanalog.xswitch.gn) v(x1.xanalog.xswitch.gp) v(x1.well)
+tran 2n $&tstop 0 10n
+let tend = time[length(time) - 1]
+if tend < tstop - 1n
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
+let half = v(vbench)[0]/2
+let supply = v(vbench)[0]
+
+* State before the first pulse
+let tfirst = tend1 - 25n
+meas tran pre_ready find v(ready)   at=$&tfirst
+meas tran pre_trig  find v(x1.trig) at=$&tfirst
+echo "before the first pulse: ready $&pre_ready V, trig $&pre_trig V"
+if pre_ready < 0.9*supply
+  echo "error: the macro was not ready before the first pulse"
+  quit 1
+end
+if pre_trig > 0.1*supply
+  echo "error: trig was high before the first pulse"
+  quit 1
+end
+
+* Ends of the pulses
+meas tran trel1 when v(pd)=$&half fall=2
+meas tran trel2 when v(pd)=$&half fall=3
+meas tran trel3 when v(pd)=$&half fall=4
+meas tran trel4 when v(x1.trig)=$&half fall=1
+meas tran trel5 when v(x1.trig)=$&half fall=2
+meas tran trel6 when v(x1.trig)=$&half fall=3
+compose releases values $&trel1 $&trel2 $&trel3 $&trel4 $&trel5 $&trel6
+
+* Every pulse must take ready down, or the switch could sit open with
+* ready high.
+let worst_ns = 0
+let worst_ron = 0
+let k = 0
+while k < 6
+  let start = releases[k]
+  let tk = 0
+  meas tran ready_low find v(ready) at=$&start
+  if ready_low > 0.1*supply
+    echo "error: ready was still high at the end of pulse $&k"
+    quit 1
+  end
+  meas tran tk when v(ready)=$&half rise=1 from=$&start
+  if tk <= start
+    echo "error: ready did not rise after pulse $&k"
+    quit 1
+  end
+  meas tran gn_k find v(x1.xanalog.xswitch.gn) at=$&tk
+  meas tran gp_k find v(x1.xanalog.xswitch.gp) at=$&tk
+  meas tran well_k find v(x1.well) at=$&tk
+  let delay_ns = (tk - start)*1e9
+  if delay_ns > worst_ns
+    let worst_ns = delay_ns
+  end
+  alter vgn_f dc = $&gn_k
+  alter vgp_f dc = $&gp_k
+  alter vwell_f dc = $&well_k
+  dc vpad_f 0 $&supply 0.01
+  let ron = 1m/abs(i(vtest_f))
+  let ron_dc = vecmax(ron)
+  set ron_value = $&ron_dc
+  setplot tran1
+  let ron_k = $ron_value
+  echo "pulse $&k to ready $&delay_ns ns, Ron at ready $&ron_k ohm"
+  if ron_k > worst_ron
+    let worst_ron = ron_k
+  end
+  let k = k + 1
+end
+
+echo "ready_ns = $&worst_ns"
+echo "ron_at_ready_ohm = $&worst_ron"
+.endc
+
+.end
