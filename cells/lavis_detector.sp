@@ -76,10 +76,10 @@ XMq  trig_b edge vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ ten times XMp3, fire
 * pulse, and in that gap the clamp gate fell behind VDD. The edge pulse
 * therefore also empties hold_b, which refills through 1 MOhm and keeps the
 * first stage low for about 100 ns. hold_b sits on a capacitor to vdd, so it
-* follows any supply ramp and never fires on power-up. The capacitor is a
-* thick-oxide gate, because a MIM plate here, with its 55 mOhm series
-* resistance, stalled the time step on clock edges elsewhere in the macro.
-XCh  vdd    hold_b vdd vdd sg13_hv_pmos w=10u l=3u ng=2  $ about 140 fF in inversion, 100 to 150 ns with XRh2
+* follows any supply ramp and never fires on power-up. The capacitor must be
+* MIM, because a MOS gate near zero bias has too little capacitance to carry
+* hold_b up a 100 ns supply ramp.
+XCh  vdd    hold_b cap_cmim w=10u l=10u                  $ 150 fF, 150 ns with XRh2
 XRh2 vdd    hold_b vss rppd w=0.5u l=97u b=19            $ 1 MOhm
 XMe  hold_b edge   vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ empties XCh within the edge pulse
 XMhp hold   hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
