@@ -16,15 +16,20 @@ XMp     ain  gp   pad  well  sg13_lv_pmos w=400u l=0.13u ng=80  $ 5 um fingers, 
 * Well selector, highest of vdd, pad and ain
 * ----------------------------------------------------------------------------
 
+* Below this point a device is sg13_hv when the pad can reach its gate, or
+* can lie across its gate from vss or from a powered vdd. The rest see at
+* most one pad diode drop, or vdd itself. Thick oxide also cuts the
+* subthreshold leakage that the pad and ain would otherwise draw.
+
 XMwv    well nx   vdd  well  sg13_lv_pmos w=40u  l=0.13u ng=8   $ supplies the gp turn-off charge with little sag
-XMwp    well vdd  pad  well  sg13_lv_pmos w=20u  l=0.13u ng=4   $ follows a fast pad edge under stress
-XMwa    well vdd  ain  well  sg13_lv_pmos w=4u   l=0.13u ng=1   $ follows ain, light load on ain
+XMwp    well vdd  pad  well  sg13_hv_pmos w=20u  l=0.45u ng=4   $ follows a fast pad edge under stress
+XMwa    well vdd  ain  well  sg13_hv_pmos w=4u   l=0.45u ng=1   $ follows ain, light load on ain
 
 * nx rises to the higher of pad and ain once one is a threshold above vdd.
 * It turns the vdd leg off and forces the pMOS off. The pull-down is long so
 * that it loses.
-XMxp    nx   vdd  pad  well  sg13_lv_pmos w=24u  l=0.13u ng=4   $ pad above vdd, fast enough for the gn pull-down
-XMxa    nx   vdd  ain  well  sg13_lv_pmos w=2u   l=0.13u ng=1   $ ain above vdd
+XMxp    nx   vdd  pad  well  sg13_hv_pmos w=40u  l=0.45u ng=8   $ pad above vdd, fast enough for the gn pull-down
+XMxa    nx   vdd  ain  well  sg13_hv_pmos w=2u   l=0.45u ng=1   $ ain above vdd
 XMxn    nx   vdd  vss  vss   sg13_lv_nmos w=0.15u l=6u  ng=1    $ weak, holds nx at vss in operation
 
 * ----------------------------------------------------------------------------
@@ -46,7 +51,7 @@ XMfin   off  on   vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ rises fast to 
 * Overvoltage flag from nx, on vdd. An nx above vdd only turns the pMOS
 * of the first inverter harder off.
 XMvip   ov_b nx   vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMvin   ov_b nx   vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMvin   ov_b nx   vss  vss   sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMvop   ov   ov_b vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMvon   ov   ov_b vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -60,16 +65,20 @@ XMqn2   on_p ov   vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1
 * nMOS gate driver
 * ----------------------------------------------------------------------------
 
-* Lower of vss and pad. The vss leg is gated by vdd, so nlow is driven
-* whenever the block is powered and follows a negative pad when it is not.
-XMlv    nlow vdd  vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ takes the gn discharge current
-XMlp    nlow vss  pad  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ conducts only for a pad below vss
-XMnh    gn   vss  nlow vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ holds gn on a negative nlow without supply
+* Lower of vss and pad. The vss leg is wide, so that nlow stays at vss while
+* a zap pulls gn down through it. Its gate lg sits at vdd and falls to the
+* pad once the pad goes a threshold below vss, so that the pad leg alone
+* sets nlow then, powered or not.
+XMlv    nlow lg   vss  vss   sg13_lv_nmos w=20u  l=0.13u ng=4   $ sinks the gn discharge with little rise
+XMlp    nlow vss  pad  vss   sg13_hv_nmos w=10u  l=0.45u ng=2   $ nlow to a negative pad
+XMgu    lg   vss  vdd  vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1   $ lg to vdd, loses to XMgd
+XMgd    lg   vss  pad  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ lg to a negative pad in under 1 ns
+XMnh    gn   vss  nlow vss   sg13_lv_nmos w=4u   l=0.13u ng=1   $ gn to a negative nlow, beats XMnfin
 
 XMnoff  gn   off  nlow vss   sg13_lv_nmos w=2u   l=0.13u ng=1   $ turn-off in about 1 ns
 XMnslow gn   off  vdd  vdd   sg13_lv_pmos w=0.15u l=11u ng=1    $ ramp current, 100 to 300 ns over the corners
 XMnfin  gn   fn_b vdd  vdd   sg13_lv_pmos w=1u   l=0.13u ng=1   $ finishes gn at vdd
-XMnx    gn   nx   nlow vss   sg13_lv_nmos w=10u  l=0.13u ng=2   $ beats the channel coupling that lifts gn under a zap
+XMnx    gn   nx   nlow vss   sg13_hv_nmos w=20u  l=0.45u ng=4   $ beats the channel coupling that lifts gn under a zap
 
 * gn high sense, tripping near 0.75 vdd
 XMsnp   sn_b gn   vdd  vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -89,9 +98,9 @@ XMfnn2  fn_t sn   vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * The off level is the well, so a pad above vdd still turns the pMOS off.
 * Drivers are sized for the 2.5 pF of gate and coupling capacitor.
-XMpoff  gp   on_p well well  sg13_lv_pmos w=4u   l=0.13u ng=1   $ turn-off in 5 ns, slow enough for the well selector
-XMpslow gp   on_p vss  vss   sg13_lv_nmos w=0.4u l=11u ng=1     $ ramp current, 100 to 300 ns over the corners
-XMpfin  gp   fp   vss  vss   sg13_lv_nmos w=2u   l=0.13u ng=1   $ holds gp against pad edges through XCpg
+XMpoff  gp   on_p well well  sg13_hv_pmos w=8u   l=0.45u ng=2   $ turn-off in 5 ns once a stress lifts vdd
+XMpslow gp   on_p vss  vss   sg13_hv_nmos w=0.6u l=2u   ng=1    $ ramp current, 4 to 9 uA over the corners
+XMpfin  gp   fp   vss  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ holds gp against pad edges through XCpg
 
 * Pad edge
 * A zap lifts the pad by volts in about 10 ps, while ain follows through
@@ -99,11 +108,11 @@ XMpfin  gp   fp   vss  vss   sg13_lv_nmos w=2u   l=0.13u ng=1   $ holds gp again
 * XCpg carries gp up with the pad edge, and XMpx then holds gp at the pad
 * as long as the pad is a threshold above vdd.
 XCpg    pad  gp   cap_cmim w=32u l=32u                          $ 1.5 pF, twice the gate's coupling to ain
-XMpx    gp   vdd  pad  well  sg13_lv_pmos w=40u  l=0.13u ng=8   $ gp to the pad in under 50 ps
+XMpx    gp   vdd  pad  well  sg13_hv_pmos w=80u  l=0.45u ng=16  $ wide, the thick oxide's threshold is high
 
-* gp low sense, tripping near 0.25 vdd
+* gp low sense
 XMspp   sp   gp   vdd  vdd   sg13_lv_pmos w=0.15u l=4u  ng=1    $ weak, pulls the trip point down
-XMspn   sp   gp   vss  vss   sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMspn   sp   gp   vss  vss   sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 * fp = on_p and sp
 XMfpp1  fp_b on_p vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -127,11 +136,11 @@ XMokn2  sw_ok fp_b vss vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Stress shunt
 * ----------------------------------------------------------------------------
 
-XMsh    ain  trig vss  vss   sg13_lv_nmos w=10u  l=0.13u ng=2   $ holds ain low against the coupling of the open switch
+XMsh    ain  trig vss  vss   sg13_hv_nmos w=10u  l=0.45u ng=2   $ holds ain low against the coupling of the open switch
 
 * nx follows a pad edge within a threshold while vdd is still down, so this
 * shunt acts before the detector has fired.
-XMsx    ain  nx   vss  vss   sg13_lv_nmos w=40u  l=0.13u ng=8   $ sinks the switch current while the well lags the pad
+XMsx    ain  nx   vss  vss   sg13_hv_nmos w=40u  l=0.45u ng=8   $ sinks the switch current while the well lags the pad
 
 * ----------------------------------------------------------------------------
 * Hold capacitor
