@@ -48,9 +48,9 @@ XMon2   on   trig vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1
 XMfip   off  on   vdd  vdd   sg13_lv_pmos w=1u   l=0.13u ng=1
 XMfin   off  on   vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ rises fast to start the gn turn-off
 
-* Overvoltage flag from nx, on vdd. An nx above vdd only turns the pMOS
-* of the first inverter harder off.
-XMvip   ov_b nx   vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
+* Overvoltage flag from nx, on vdd. Its first stage is thick oxide because
+* nx carries the pad onto the gates while the output sits at vss.
+XMvip   ov_b nx   vdd  vdd   sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMvin   ov_b nx   vss  vss   sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMvop   ov   ov_b vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMvon   ov   ov_b vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -71,7 +71,7 @@ XMqn2   on_p ov   vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1
 * sets nlow then, powered or not.
 XMlv    nlow lg   vss  vss   sg13_lv_nmos w=20u  l=0.13u ng=4   $ sinks the gn discharge with little rise
 XMlp    nlow vss  pad  vss   sg13_hv_nmos w=10u  l=0.45u ng=2   $ nlow to a negative pad
-XMgu    lg   vss  vdd  vdd   sg13_lv_pmos w=0.5u l=0.13u ng=1   $ lg to vdd, loses to XMgd
+XMgu    lg   vss  vdd  vdd   sg13_lv_pmos w=0.5u l=0.5u  ng=1   $ lg to vdd, loses to XMgd
 XMgd    lg   vss  pad  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ lg to a negative pad in under 1 ns
 XMnh    gn   vss  nlow vss   sg13_lv_nmos w=4u   l=0.13u ng=1   $ gn to a negative nlow, beats XMnfin
 
@@ -111,7 +111,7 @@ XCpg    pad  gp   cap_cmim w=32u l=32u                          $ 1.5 pF, twice 
 XMpx    gp   vdd  pad  well  sg13_hv_pmos w=80u  l=0.45u ng=16  $ wide, the thick oxide's threshold is high
 
 * gp low sense
-XMspp   sp   gp   vdd  vdd   sg13_lv_pmos w=0.15u l=4u  ng=1    $ weak, pulls the trip point down
+XMspp   sp   gp   vdd  vdd   sg13_hv_pmos w=0.3u l=1u   ng=1    $ weak, pulls the trip point down
 XMspn   sp   gp   vss  vss   sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 * fp = on_p and sp
@@ -164,5 +164,7 @@ Cnwell  well vss 77f
 Cwgn    gn   vss 15f    $ wire load, gate strap along 20 fingers
 Cwgp    gp   vss 30f    $ wire load, gate strap along 80 fingers
 Cwwell  well vss 15f    $ wire load, selector to switch well
+Cwnlow  nlow vss 10f    $ wire load, selector to the gn pull-downs
+Cwlg    lg   vss 5f     $ wire load, selector gate
 
 .ends lavis_switch
