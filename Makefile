@@ -10,10 +10,12 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT  ?= /opt/pdk
 STDCELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BENCHES   := hbm hbm_neg ron settle kickback trigger clamp wake supply system
+DRAWN     := lavis_detector lavis_gating
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export PDK_ROOT
 
-.PHONY: all test check signoff netlist clean $(BENCHES)
+.PHONY: all test check signoff netlist layout rules clean $(BENCHES)
 
 # ----------------------------------------------------------------------------
 # Whole-circuit bench at one corner
@@ -40,13 +42,33 @@ build/lavis_sequencer.sp: build/lavis_sequencer.json scripts/yosys_to_spice.py
 	    --top lavis_sequencer --ports "clk rst_n pd trig sw_ok en ready" -o $@
 
 # ----------------------------------------------------------------------------
+# Drawn blocks
+# ----------------------------------------------------------------------------
+
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.sp)
+
+build/gds/%.gds: layout/lavis_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds -rd cells=$* -r layout/lavis_core.py
+
+# LVS cannot match a plain capacitor, so the drawn blocks are compared with
+# their cells less the well capacitors that the level above carries.
+build/lvs/%.sp: cells/%.sp
+	mkdir -p build/lvs
+	grep -vi '^c' $< > $@
+
+rules: layout
+	@set -e; for cell in $(DRAWN); do \
+	    $(PYTHON) scripts/rule_check.py build/gds/$$cell.gds; \
+	done
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 check:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config; \
@@ -57,6 +79,7 @@ signoff: netlist
 test:
 	rm -rf build
 	$(MAKE) netlist
+	$(MAKE) layout
 	$(MAKE) check
 	$(MAKE) signoff
 

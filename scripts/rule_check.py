@@ -81,6 +81,30 @@ def load(path, top_name):
     return layout, top
 
 
+def check_netlist(path, layout, top):
+    """The netlist must hold the cell as a subcircuit whose every port is labelled in the cell."""
+    try:
+        with open(path) as source:
+            text = source.read()
+    except OSError as problem:
+        raise InputError(f"cannot read {path}: {problem}")
+
+    text = text.replace("\n+", " ")
+    ports = None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == top.name:
+            ports = [word for word in words[2:] if "=" not in word]
+    if ports is None:
+        raise InputError(f"{path} has no subcircuit {top.name}")
+
+    labels = {shape.text_string for index in layout.layer_indexes()
+              for shape in top.shapes(index).each() if shape.is_text()}
+    missing = [port for port in ports if port not in labels]
+    if missing:
+        raise InputError(f"ports of {top.name} with no label in the layout: {' '.join(missing)}")
+
+
 def shapes(layout, top, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -148,10 +172,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--top", help="cell to check (default: the only top cell)")
+    parser.add_argument("--netlist", help="netlist whose subcircuit of the same name the layout must label")
     options = parser.parse_args(argv)
 
     try:
         layout, top = load(options.gds, options.top)
+        if options.netlist:
+            check_netlist(options.netlist, layout, top)
     except InputError as problem:
         print(f"rule_check: {problem}", file=sys.stderr)
         return 2
@@ -160,6 +187,7 @@ def main(argv=None):
     failed = False
     print(f"rule_check: {options.gds} cell {top.name}")
 
+    spacing = 0
     left, ties = tie_reach(layout, top)
     print(f"LU.b   {left.count():4d} violations  (N+ beyond {TIE_REACH_UM:g} um of {ties} substrate ties)")
     for polygon in left.each():
@@ -171,8 +199,11 @@ def main(argv=None):
         print(f"{rule:6s} {found.count():4d} violations  (space {space:g} um beside width > {width:g} um, run > {run:g} um)")
         for pair in found.each():
             print(f"    {where(pair.bbox(), dbu)}  space {pair.distance() * dbu:.3f} um")
-        failed |= not found.is_empty()
+        spacing += found.count()
 
+    failed |= spacing > 0
+    print(f"latchup_violations = {left.count()}")
+    print(f"spacing_violations = {spacing}")
     print("rule_check: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 

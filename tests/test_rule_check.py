@@ -58,6 +58,7 @@ def test_tie_reach_along_axis(tmp_path, far_edge, violations):
     gds = draw(tmp_path, tie(0, 0) + [(ACTIV, (far_edge - 1, 0, far_edge, 1))])
     code, output = check(gds)
     assert count(output, "LU.b") == violations
+    assert f"latchup_violations = {violations}" in output
     assert code == (1 if violations else 0)
 
 
@@ -131,6 +132,7 @@ def test_wide_spacing(tmp_path, rule, layer, width, space, length, violations):
     code, output = check(draw(tmp_path, pair(layer, width, space, length)))
     assert count(output, rule) == violations
     assert code == (1 if violations else 0)
+    assert f"spacing_violations = {violations}" in output
     if violations:
         assert f"space {space:.3f} um" in output
 
@@ -186,4 +188,55 @@ def test_unknown_cell(tmp_path):
 
 def test_empty_cell(tmp_path):
     code, output = check(draw(tmp_path, []))
+    assert code == 2
+
+
+# ----------------------------------------------------------------------------
+# Layout against its netlist
+# ----------------------------------------------------------------------------
+
+def labelled(folder, names):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("block")
+    for layer, box in tie(0, 0):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    for k, name in enumerate(names):
+        top.shapes(layout.layer(10, 25)).insert(db.DText(name, db.DTrans(k, 0)))
+    path = folder / "block.gds"
+    layout.write(str(path))
+    return path
+
+
+def netlist(folder, text):
+    path = folder / "block.spice"
+    path.write_text(text)
+    return path
+
+
+def test_netlist_ports_labelled(tmp_path):
+    gds = labelled(tmp_path, ["vdd", "vss", "out"])
+    spice = netlist(tmp_path, "* extracted\n.subckt block vdd vss\n+ out\nX0 out vdd vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    code, output = check(gds, "--netlist", str(spice))
+    assert code == 0
+
+
+def test_netlist_port_without_label(tmp_path):
+    gds = labelled(tmp_path, ["vdd", "vss"])
+    spice = netlist(tmp_path, ".subckt block vdd vss out\n.ends\n")
+    code, output = check(gds, "--netlist", str(spice))
+    assert code == 2
+    assert "out" in output
+
+
+def test_netlist_of_another_cell(tmp_path):
+    gds = labelled(tmp_path, ["vdd", "vss"])
+    spice = netlist(tmp_path, ".subckt other vdd vss\n.ends\n")
+    code, output = check(gds, "--netlist", str(spice))
+    assert code == 2
+
+
+def test_netlist_missing(tmp_path):
+    gds = labelled(tmp_path, ["vdd", "vss"])
+    code, output = check(gds, "--netlist", str(tmp_path / "absent.spice"))
     assert code == 2
