@@ -53,13 +53,14 @@ def snap(value):
 class Block:
     """One block's top cell: devices in rows above and below a routing channel."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, order=()):
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(name)
         self.name = name
         self.ports = ports
+        self.order = list(order)
         self.columns = []
 
     # ------------------------------------------------------------------------
@@ -128,7 +129,7 @@ class Block:
     # Devices
     # ------------------------------------------------------------------------
 
-    def mos(self, name, kind, w, l, ng, drain, gate, source, bulk):
+    def mos(self, name, kind, w, l, ng, drain, gate, source, bulk, both_ends=False):
         """A MOS with a gate strap over its drains, Metal1 buses and its own tie ring."""
         cell = self.layout.create_cell(name)
         device = self.pcell(cell, kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng})
@@ -151,21 +152,36 @@ class Block:
         self.box(cell, CONT, gate_x - 0.08, gate_y - 0.08, gate_x + 0.08, gate_y + 0.08)
         self.box(cell, METAL1, gate_x - 0.145, gate_y - 0.13, gate_x + 0.145, gate_y + 0.13)
 
+        # Second strap below the fingers, contacted under the last drain
+        terminals = []
+        source_y = metal_bottom - 0.20
+        if both_ends:
+            poly_bottom = min(f[1] for f in fingers)
+            low = min(poly_bottom, metal_bottom - 0.18)
+            self.box(cell, GATPOLY, fingers[0][0], low - 0.30, drains[-1][2] + 0.07, low)
+            for f in fingers:
+                self.box(cell, GATPOLY, f[0], low - 0.01, f[2], f[1] + 0.01)
+            low_x = (drains[-1][0] + drains[-1][2]) / 2
+            low_y = low - 0.15
+            self.box(cell, CONT, low_x - 0.08, low_y - 0.08, low_x + 0.08, low_y + 0.08)
+            self.box(cell, METAL1, low_x - 0.145, low_y - 0.13, low_x + 0.145, low_y + 0.13)
+            terminals.append((gate, low_x, low_y))
+            source_y = low - 0.30 - 0.20
+
         # Drain bus above the strap, source bus below the device
         drain_y = strap + 0.30 + 0.20
         drain_right = drains[-1][2] + 0.9
         for s in drains:
             self.box(cell, METAL1, s[0], s[3] - 0.01, s[2], drain_y)
         self.box(cell, METAL1, drains[0][0], drain_y, drain_right, drain_y + BUS_WIDTH)
-        source_y = metal_bottom - 0.20
         source_left = sources[0][0] - 0.9
         for s in sources:
             self.box(cell, METAL1, s[0], source_y, s[2], s[1] + 0.01)
         self.box(cell, METAL1, source_left, source_y - BUS_WIDTH, sources[-1][2], source_y)
 
-        terminals = [(gate, gate_x, gate_y),
-                     (drain, drain_right - 0.15, drain_y + BUS_WIDTH / 2),
-                     (source, source_left + 0.15, source_y - BUS_WIDTH / 2)]
+        terminals += [(gate, gate_x, gate_y),
+                      (drain, drain_right - 0.15, drain_y + BUS_WIDTH / 2),
+                      (source, source_left + 0.15, source_y - BUS_WIDTH / 2)]
 
         # Tie ring and well
         bound = cell.dbbox()
@@ -222,7 +238,8 @@ class Block:
                 for terminal in terminals:
                     if terminal[0] not in nets:
                         nets.append(terminal[0])
-        nets.sort(key=lambda net: self.ports.index(net) if net in self.ports else len(self.ports))
+        order = self.order + [net for net in self.ports if net not in self.order]
+        nets.sort(key=lambda net: order.index(net) if net in order else len(order))
         self.track_y = {net: TRACK_PITCH * (k + 0.5) for k, net in enumerate(nets)}
         channel_top = TRACK_PITCH * len(nets)
 
@@ -294,8 +311,8 @@ class Block:
         print(f"{self.name}: {bound.width():.2f} um x {bound.height():.2f} um, {bound.width() * bound.height():.0f} um2 -> {path}")
 
 
-def build(name, ports, above, below):
-    block = Block(name, ports)
+def build(name, ports, above, below, order=()):
+    block = Block(name, ports, order)
     make = lambda row: [getattr(block, kind)(*args) for kind, *args in row]
     block.assemble([make(row) for row in above], [make(row) for row in below])
     block.finish()
@@ -358,11 +375,98 @@ GATING_NMOS = [
     ("mos", "XMon2", "nmos", 0.3, 0.13, 1, "en_sw", "en_n",   "vss",   "vss"),
 ]
 
+# ----------------------------------------------------------------------------
+# Switch
+# ----------------------------------------------------------------------------
+
+# The pass devices have the pad on their outer (source) fingers and ain on
+# the inner ones, with gate straps at both finger ends. The kit's MOS PCells
+# place every contact 0.11 um from the gate, and a silicide block needs 0.2 um
+# from a contact and 0.42 um of width (Sal.e, Sal.a), so the pad-side
+# diffusions stay silicided.
+SWITCH_WELL = [
+    ("mos", "XMp",   "pmos", 400, 0.13, 80, "ain",  "gp",   "pad", "well", True),
+    ("mos", "XMwv",  "pmos", 40,  0.13, 8,  "well", "nx",   "vdd", "well"),
+    ("mos", "XMwp",  "pmos", 20,  0.13, 4,  "well", "vdd",  "pad", "well"),
+    ("mos", "XMwa",  "pmos", 4,   0.13, 1,  "well", "vdd",  "ain", "well"),
+    ("mos", "XMxp",  "pmos", 24,  0.13, 4,  "nx",   "vdd",  "pad", "well"),
+    ("mos", "XMxa",  "pmos", 2,   0.13, 1,  "nx",   "vdd",  "ain", "well"),
+    ("mos", "XMpoff", "pmos", 4,  0.13, 1,  "gp",   "on_p", "well", "well"),
+    ("mos", "XMpx",  "pmos", 40,  0.13, 8,  "gp",   "vdd",  "pad", "well"),
+]
+
+SWITCH_PMOS = [
+    ("mos", "XMeip",  "pmos", 0.6,  0.13, 1, "en_b",  "en_sw", "vdd",  "vdd"),
+    ("mos", "XMop1",  "pmos", 2,    0.13, 1, "on_t",  "en_b",  "vdd",  "vdd"),
+    ("mos", "XMop2",  "pmos", 2,    0.13, 1, "on",    "trig",  "on_t", "vdd"),
+    ("mos", "XMfip",  "pmos", 1,    0.13, 1, "off",   "on",    "vdd",  "vdd"),
+    ("mos", "XMvip",  "pmos", 0.3,  0.13, 1, "ov_b",  "nx",    "vdd",  "vdd"),
+    ("mos", "XMvop",  "pmos", 0.3,  0.13, 1, "ov",    "ov_b",  "vdd",  "vdd"),
+    ("mos", "XMqp1",  "pmos", 2,    0.13, 1, "q_t",   "off",   "vdd",  "vdd"),
+    ("mos", "XMqp2",  "pmos", 2,    0.13, 1, "on_p",  "ov",    "q_t",  "vdd"),
+    ("mos", "XMnslow", "pmos", 0.15, 11,  1, "gn",    "off",   "vdd",  "vdd"),
+    ("mos", "XMnfin", "pmos", 1,    0.13, 1, "gn",    "fn_b",  "vdd",  "vdd"),
+    ("mos", "XMsnp",  "pmos", 0.6,  0.13, 1, "sn_b",  "gn",    "vdd",  "vdd"),
+    ("mos", "XMsnip", "pmos", 0.3,  0.13, 1, "sn",    "sn_b",  "vdd",  "vdd"),
+    ("mos", "XMfnp1", "pmos", 0.3,  0.13, 1, "fn_b",  "on",    "vdd",  "vdd"),
+    ("mos", "XMfnp2", "pmos", 0.3,  0.13, 1, "fn_b",  "sn",    "vdd",  "vdd"),
+    ("mos", "XMspp",  "pmos", 0.15, 4,    1, "sp",    "gp",    "vdd",  "vdd"),
+    ("mos", "XMfpp1", "pmos", 0.3,  0.13, 1, "fp_b",  "on_p",  "vdd",  "vdd"),
+    ("mos", "XMfpp2", "pmos", 0.3,  0.13, 1, "fp_b",  "sp",    "vdd",  "vdd"),
+    ("mos", "XMfpip", "pmos", 0.3,  0.13, 1, "fp",    "fp_b",  "vdd",  "vdd"),
+    ("mos", "XMokp1", "pmos", 0.6,  0.13, 1, "ok_t",  "fn_b",  "vdd",  "vdd"),
+    ("mos", "XMokp2", "pmos", 0.6,  0.13, 1, "sw_ok", "fp_b",  "ok_t", "vdd"),
+]
+
+SWITCH_NMOS = [
+    ("mos", "XMn",    "nmos", 100,  0.13, 20, "ain",   "gn",    "pad",  "vss", True),
+    ("mos", "XMxn",   "nmos", 0.15, 6,    1,  "nx",    "vdd",   "vss",  "vss"),
+    ("mos", "XMein",  "nmos", 0.3,  0.13, 1,  "en_b",  "en_sw", "vss",  "vss"),
+    ("mos", "XMon1",  "nmos", 1,    0.13, 1,  "on",    "en_b",  "vss",  "vss"),
+    ("mos", "XMon2",  "nmos", 1,    0.13, 1,  "on",    "trig",  "vss",  "vss"),
+    ("mos", "XMfin",  "nmos", 1,    0.13, 1,  "off",   "on",    "vss",  "vss"),
+    ("mos", "XMvin",  "nmos", 0.3,  0.13, 1,  "ov_b",  "nx",    "vss",  "vss"),
+    ("mos", "XMvon",  "nmos", 0.3,  0.13, 1,  "ov",    "ov_b",  "vss",  "vss"),
+    ("mos", "XMqn1",  "nmos", 1,    0.13, 1,  "on_p",  "off",   "vss",  "vss"),
+    ("mos", "XMqn2",  "nmos", 1,    0.13, 1,  "on_p",  "ov",    "vss",  "vss"),
+    ("mos", "XMlv",   "nmos", 1,    0.13, 1,  "nlow",  "vdd",   "vss",  "vss"),
+    ("mos", "XMlp",   "nmos", 1,    0.13, 1,  "nlow",  "vss",   "pad",  "vss"),
+    ("mos", "XMnh",   "nmos", 1,    0.13, 1,  "gn",    "vss",   "nlow", "vss"),
+    ("mos", "XMnoff", "nmos", 2,    0.13, 1,  "gn",    "off",   "nlow", "vss"),
+    ("mos", "XMnx",   "nmos", 10,   0.13, 2,  "gn",    "nx",    "nlow", "vss"),
+    ("mos", "XMsnn",  "nmos", 0.15, 4,    1,  "sn_b",  "gn",    "vss",  "vss"),
+    ("mos", "XMsnin", "nmos", 0.15, 0.13, 1,  "sn",    "sn_b",  "vss",  "vss"),
+    ("mos", "XMfnn1", "nmos", 0.3,  0.13, 1,  "fn_b",  "on",    "fn_t", "vss"),
+    ("mos", "XMfnn2", "nmos", 0.3,  0.13, 1,  "fn_t",  "sn",    "vss",  "vss"),
+    ("mos", "XMpslow", "nmos", 0.4, 11,   1,  "gp",    "on_p",  "vss",  "vss"),
+    ("mos", "XMpfin", "nmos", 2,    0.13, 1,  "gp",    "fp",    "vss",  "vss"),
+    ("mos", "XMspn",  "nmos", 0.6,  0.13, 1,  "sp",    "gp",    "vss",  "vss"),
+    ("mos", "XMfpn1", "nmos", 0.3,  0.13, 1,  "fp_b",  "on_p",  "fp_t", "vss"),
+    ("mos", "XMfpn2", "nmos", 0.3,  0.13, 1,  "fp_t",  "sp",    "vss",  "vss"),
+    ("mos", "XMfpin", "nmos", 0.15, 0.13, 1,  "fp",    "fp_b",  "vss",  "vss"),
+    ("mos", "XMokn1", "nmos", 0.3,  0.13, 1,  "sw_ok", "fn_b",  "vss",  "vss"),
+    ("mos", "XMokn2", "nmos", 0.3,  0.13, 1,  "sw_ok", "fp_b",  "vss",  "vss"),
+    ("mos", "XMsh",   "nmos", 10,   0.13, 2,  "ain",   "trig",  "vss",  "vss"),
+    ("mos", "XMsx",   "nmos", 40,   0.13, 8,  "ain",   "nx",    "vss",  "vss"),
+]
+
+SWITCH_CAPACITORS = [
+    ("capacitor", "XCpg",  32, 32, "pad", "gp"),
+    ("capacitor", "XCain", 26, 26, "ain", "vss"),
+]
+
+# Channel tracks from the bottom up. sense carries 1 MOhm and a has a pull-up
+# under 1 uA, and a track of one beside the other coupled enough to move the
+# release by 0.1 V, so each lies beside a supply or a node that follows it.
+DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "b", "trig_b", "trig"]
+
 BLOCKS = {
     "lavis_detector": (["vdd", "vss", "trig", "trig_b"],
-                       [DETECTOR_STRING, DETECTOR_PMOS], [DETECTOR_NMOS, DETECTOR_RESISTORS]),
+                       [DETECTOR_STRING, DETECTOR_PMOS], [DETECTOR_NMOS, DETECTOR_RESISTORS], DETECTOR_TRACKS),
     "lavis_gating":   (["vdd", "vss", "pd", "trig_b", "en", "en_sw"],
                        [GATING_PMOS], [GATING_NMOS]),
+    "lavis_switch":   (["pad", "ain", "vdd", "vss", "en_sw", "trig", "well", "sw_ok"],
+                       [SWITCH_PMOS, SWITCH_WELL], [SWITCH_NMOS, SWITCH_CAPACITORS]),
 }
 
 
@@ -370,8 +474,7 @@ def main():
     folder = globals().get("out", "build/gds")
     wanted = globals().get("cells", " ".join(BLOCKS)).split()
     for name in wanted:
-        ports, above, below = BLOCKS[name]
-        build(name, ports, above, below).write(folder)
+        build(name, *BLOCKS[name]).write(folder)
 
 
 main()
