@@ -341,13 +341,13 @@ DETECTOR_PMOS = [
 ]
 
 DETECTOR_NMOS = [
-    ("mos", "XMh",  "nmos", 1,   0.13, 1, "tap",    "trig_b", "vss", "vss"),
+    ("capacitor", "XCa", 4,  4,  "a",   "vdd"),
     ("mos", "XMn1", "nmos", 0.5, 2,    1, "a",      "sense",  "vss", "vss"),
     ("mos", "XMn2", "nmos", 0.5, 0.13, 1, "b",      "a",      "vss", "vss"),
+    ("mos", "XMh",  "nmos", 1,   0.13, 1, "tap",    "trig_b", "vss", "vss"),
     ("mos", "XMn3", "nmos", 12,  0.13, 2, "trig_b", "b",      "vss", "vss"),
     ("mos", "XMn4", "nmos", 1,   0.13, 1, "trig",   "trig_b", "vss", "vss"),
     ("mos", "XMq",  "nmos", 40,  0.13, 8, "trig_b", "edge",   "vss", "vss"),
-    ("capacitor", "XCa", 4,  4,  "a",   "vdd"),
     ("capacitor", "XCy", 16, 16, "vdd", "edge"),
 ]
 
@@ -458,11 +458,13 @@ SWITCH_CAPACITORS = [
 # Channel tracks from the bottom up. sense carries 1 MOhm and a has a pull-up
 # under 1 uA, and a track of one beside the other coupled enough to move the
 # release by 0.1 V, so each lies beside a supply or a node that follows it.
+# Wire capacitance on a delays the release as well, so the first stage and
+# XCa sit at the near ends of their rows.
 DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "b", "trig_b", "trig"]
 
 BLOCKS = {
     "lavis_detector": (["vdd", "vss", "trig", "trig_b"],
-                       [DETECTOR_STRING, DETECTOR_PMOS], [DETECTOR_NMOS, DETECTOR_RESISTORS], DETECTOR_TRACKS),
+                       [DETECTOR_PMOS, DETECTOR_STRING], [DETECTOR_NMOS, DETECTOR_RESISTORS], DETECTOR_TRACKS),
     "lavis_gating":   (["vdd", "vss", "pd", "trig_b", "en", "en_sw"],
                        [GATING_PMOS], [GATING_NMOS]),
     "lavis_switch":   (["pad", "ain", "vdd", "vss", "en_sw", "trig", "well", "sw_ok"],
