@@ -233,7 +233,7 @@ class Block:
     def assemble(self, above, below):
         """Rows of (cell, terminals) above and below one channel of Metal2 tracks."""
         nets = []
-        for row in above + below:
+        for row, _ in above + below:
             for _, terminals in row:
                 for terminal in terminals:
                     if terminal[0] not in nets:
@@ -246,28 +246,34 @@ class Block:
         # Every terminal gets a Metal3 column of its own across the whole block
         placed = []
 
-        def place_row(row, edge, upward):
-            cursor, height = 0.0, 0.0
+        def place_row(row, edge, upward, equal):
+            # A row of equal units keeps one pitch, so it moves as a whole.
+            cursor, height, shift = 0.0, 0.0, 0.0
+            if equal:
+                pitch = row[0][0].dbbox().width() + ITEM_GAP
+                columns = [k * pitch - cell.dbbox().left + t[1] for k, (cell, terminals) in enumerate(row) for t in terminals]
+                while any(abs(shift + c - p[1]) < COLUMN_CLEAR for c in columns for p in placed):
+                    shift += 0.1
             for cell, terminals in row:
                 bound = cell.dbbox()
-                x = cursor - bound.left
-                while any(abs(x + t[1] - p[1]) < COLUMN_CLEAR for t in terminals for p in placed):
+                x = cursor - bound.left + shift
+                while not equal and any(abs(x + t[1] - p[1]) < COLUMN_CLEAR for t in terminals for p in placed):
                     x += 0.1
                 x = snap(x)
                 y = snap(edge - bound.bottom if upward else edge - bound.top)
                 self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
                 for t in terminals:
                     placed.append((t[0], snap(x + t[1]), snap(y + t[2]), t[3] if len(t) > 3 else "m1"))
-                cursor = x + bound.right + ITEM_GAP
+                cursor = x - shift + bound.right + ITEM_GAP
                 height = max(height, bound.height())
             return height
 
         edge = channel_top + ROW_GAP
-        for row in above:
-            edge += place_row(row, edge, upward=True) + ROW_GAP
+        for row, equal in above:
+            edge += place_row(row, edge, upward=True, equal=equal) + ROW_GAP
         edge = -ROW_GAP
-        for row in below:
-            edge -= place_row(row, edge, upward=False) + ROW_GAP
+        for row, equal in below:
+            edge -= place_row(row, edge, upward=False, equal=equal) + ROW_GAP
 
         # Verticals from each terminal to its track
         for net, x, y, layer in placed:
@@ -313,7 +319,7 @@ class Block:
 
 def build(name, ports, above, below, order=()):
     block = Block(name, ports, order)
-    make = lambda row: [getattr(block, kind)(*args) for kind, *args in row]
+    make = lambda row: ([getattr(block, kind)(*args) for kind, *args in row], any(row is equal for equal in EQUAL_ROWS))
     block.assemble([make(row) for row in above], [make(row) for row in below])
     block.finish()
     return block
@@ -332,6 +338,8 @@ DETECTOR_STRING = [
     ("mos", "XMs3", "pmos", 0.5, 4, 1, "sense", "sense", "n2",  "n2"),
     ("mos", "XMd2", "pmos", 0.5, 4, 1, "vdd",   "vdd",   "vdd", "vdd"),
 ]
+
+EQUAL_ROWS = [DETECTOR_STRING]
 
 DETECTOR_PMOS = [
     ("mos", "XMp1", "pmos", 0.15, 10,   1,  "a",      "sense",  "vdd", "vdd"),
