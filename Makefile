@@ -9,14 +9,16 @@ CONFIG    := signoff/lavis.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT  ?= /opt/pdk
 STDCELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-BENCHES   := hbm hbm_idle hbm_neg hbm_neg_idle ron settle kickback trigger clamp wake supply system
+BENCHES   := hbm hbm_idle hbm_neg hbm_neg_idle ron settle kickback trigger clamp wake pulses supply system leakage
+DRAWN     := lavis_detector lavis_gating
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 export PDK_ROOT
 
-CROSSINGS       := slow_high,fast_low,slow_rc_fast,fast_rc_slow
+CROSSINGS        := slow_high,fast_low,slow_rc_fast,fast_rc_slow
 CROSSING_BENCHES := ron settle kickback trigger clamp supply wake
 
-.PHONY: all test check signoff netlist crossings clean $(BENCHES)
+.PHONY: all test check signoff netlist layout rules crossings clean $(BENCHES)
 
 # ----------------------------------------------------------------------------
 # Whole-circuit bench at one corner
@@ -51,13 +53,33 @@ build/lavis_oxide.sp build/lavis_oxide.json: build/lavis_sequencer.sp cells/lavi
 	    --except xmn,xmp -o build/lavis_oxide.sp --json build/lavis_oxide.json
 
 # ----------------------------------------------------------------------------
+# Drawn blocks
+# ----------------------------------------------------------------------------
+
+layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.sp)
+
+build/gds/%.gds: layout/lavis_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds -rd cells=$* -r layout/lavis_core.py
+
+# LVS cannot match a plain capacitor, so the drawn blocks are compared with
+# their cells less the well capacitors that the level above carries.
+build/lvs/%.sp: cells/%.sp
+	mkdir -p build/lvs
+	grep -vi '^c' $< > $@
+
+rules: layout
+	@set -e; for cell in $(DRAWN); do \
+	    $(PYTHON) scripts/rule_check.py build/gds/$$cell.gds; \
+	done
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 check:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config; \
@@ -68,6 +90,7 @@ signoff: netlist
 test:
 	rm -rf build
 	$(MAKE) netlist
+	$(MAKE) layout
 	$(MAKE) check
 	$(MAKE) signoff
 
