@@ -94,11 +94,21 @@ let forward_ain  = v(ain) - v(well)
 let forward_vdd  = v(vdd) - v(well)
 let forward_gate = v(xmacro.xswitch.gp) - v(well)
 let forward_nx   = v(xmacro.xswitch.nx) - v(well)
+let pad_forward_v  = -1e3
+let ain_forward_v  = -1e3
+let vdd_forward_v  = -1e3
+let gate_forward_v = -1e3
+let nx_forward_v   = -1e3
 meas tran pad_forward_v  max forward_pad
 meas tran ain_forward_v  max forward_ain
 meas tran vdd_forward_v  max forward_vdd
 meas tran gate_forward_v max forward_gate
 meas tran nx_forward_v   max forward_nx
+let lowest = min(min(pad_forward_v, ain_forward_v), min(vdd_forward_v, min(gate_forward_v, nx_forward_v)))
+if lowest < -100
+  echo "error: a forward-bias measure found no value"
+  quit 1
+end
 let well_forward_v = pad_forward_v
 if ain_forward_v > well_forward_v
   let well_forward_v = ain_forward_v
