@@ -137,6 +137,66 @@ pending list of the sign-off configuration with its figure and reason.
        It is removed only if a test extraction shows it in the netlist.
      - hbm bench on the schematic now; the drawn switch is not built yet and
        stands in the pending list
+   * - FR-1
+     - fast, 85 C: about 0.55 uA leaked out of pad and ain, so settling at fast was 0.49 LSB, mostly static.
+     - serious
+     - The thin-oxide shunts, selector legs and pad-edge devices of the switch that leaked (XMsx 153 nA, XMpx 134 nA, XMxp 78 nA, XMwp 68 nA, XMsh 29 nA) moved to sg13_hv. Input leakage is now 6.9, 0.98 and 80.6 nA (tt, slow, fast, schematic), settle 0.136, 0.265 and 0.184 LSB.
+     - leakage bench (project row input_leakage, at most 100 nA); settle bench
+   * - FR-2
+     - XCpg raised kickback_forward to 0.27 V at fast.
+     - moderate
+     - XMpoff is a thick 8 um device, so the gp turn-off is slow enough for the 1 kOhm source to absorb the coupled charge. kickback_forward is 0.101, 0.081 and 0.140 V (schematic). The extracted switch is not built yet.
+     - kickback bench (row kickback_forward); tests/test_bench_measures.py checks its measure
+   * - FR-3
+     - Awake 10 ps zap at tt: nlow rose to 2.09 V with gn, so the nMOS stayed on; negative pad left nlow near -0.84 V.
+     - serious
+     - XMlv is 20 um with its gate on lg, pulled to vdd while powered and to a negative pad by a thick device. nlow stays under 0.22 V in the awake 10 ps case. The HBM benches print gn_rise_v for every case. The negative row still needs the isolated p-well of DR-11.
+     - hbm, hbm_idle, hbm_neg, hbm_neg_idle benches (gn_rise_v)
+   * - FR-4
+     - Thin gates of the switch's sense and selector devices saw up to 5.8 V under the zap.
+     - serious
+     - Seventeen pad-facing devices moved to sg13_hv. scripts/oxide_probes.py lists every sg13_lv device of the macro and scripts/oxide_peak.py prints the worst gate-oxide voltage of each block from each case's waveforms. XMn and XMp are the listed exception (oxide_switch_v). The thin devices on vdd still see the VDD peak.
+     - project rows hbm_oxide, hbm_idle_oxide, hbm_neg_oxide, hbm_neg_idle_oxide (pending); tests/test_oxide.py
+   * - FR-5
+     - VDD reached 4.06 V under the awake 7.5 uH zap at tt.
+     - serious
+     - The peak was on the plateau: the edge trigger ended before the string's static path took over. An edge hold now keeps trig up for 100 to 200 ns. The awake 7.5 uH case peaks at 2.47 V, the cases without inductance at 3.32 V (tt, schematic).
+     - project rows hbm_vdd_peak, hbm_idle_vdd_peak (pending)
+   * - FR-6
+     - No HBM case zapped a powered macro in power-down or mid-wake.
+     - moderate
+     - Each polarity has an awake and mid-wake bench and a power-down and unpowered bench, each case with and without 7.5 uH. Each checks its state before the zap.
+     - hbm, hbm_idle, hbm_neg, hbm_neg_idle benches
+   * - FR-7
+     - hbm_neg gave no figure at slow.
+     - moderate
+     - The HBM decks use trtol=1. All four benches gave figures at tt and slow on the first cut's switch; on the repaired switch hbm_neg stops at 2.32 us at tt, so the fix is not complete.
+     - hbm_neg and hbm_neg_idle benches; pending row hbm_neg_oxide
+   * - FR-8
+     - The wake bench took 11 minutes a corner with itl4=100 chgtol=1e-16.
+     - moderate
+     - The bench is split into wake (release at the worst phase) and pulses (pd and trig pulses, project rows pulse_wake_time and pulse_wake_ron). The tolerance change remains in pulses.sp only, because without it the 150 ns pd pulse at fast still stalls.
+     - wake and pulses benches
+   * - FR-9
+     - Power-down current at 85 C is 366 nA, mostly sequencer leakage.
+     - moderate
+     - Not built. A header was tried and stalled every clocked bench with 'timestep too small'.
+     - pending item header; stretch row idd_powerdown_hot
+   * - FR-10
+     - The decks' own measurements had no known-answer tests.
+     - moderate
+     - tests/test_bench_measures.py runs the ron, settle, kickback and system decks on ideal stand-ins in tests/cases/measures. It found that the kickback and system decks printed no figure but exited 0 on a missing node or a missing ready, and both decks now fail. The frozen-gate Ron of the wake bench has no test yet.
+     - make check
+   * - FR-11
+     - This record described work done by people.
+     - minor
+     - The introduction says what was read and run.
+     - this document
+   * - FR-12
+     - The hbm and trigger benches reached their operating point only through the transient fallback.
+     - moderate
+     - The pad is held through 1 MOhm at VDD before a powered zap and at 0 V before an unpowered one, the CDAC is held cleared and the unpowered supply is at 0 V. The trigger bench starts from all nodes at 0 V. Each bench prints its state before the stimulus.
+     - hbm, hbm_idle, hbm_neg, hbm_neg_idle and trigger benches
 
 2 Checked and found sound
 =========================

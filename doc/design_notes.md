@@ -143,3 +143,27 @@ rises by volts in about 10 ps in that case, faster than the closed switch
 can open, so ain follows it through the switch for about 60 ps. A larger
 hold capacitor on ain (2 pF) was tried once and stopped the bench with
 'timestep too small' during the wake-up, so its figure is not known.
+
+## 5 Second round
+
+1. **Bench pad level.** The HBM benches had no DC path on the pad, so the
+   pad started wherever the transient fallback left it. Fix: 1 MOhm to VDD
+   before a powered zap and to 0 V before an unpowered one.
+2. **Oxide probes as behavioural sources.** Nested abs and max sources
+   stopped the HBM transient with 'timestep too small' on their own nodes.
+   Fix: the benches write waveforms and scripts/oxide_peak.py computes the
+   figure afterwards.
+3. **HBM wake-up with the pad at VDD.** The awake cases stopped at 420 to
+   460 ns with the default and with trtol=3. Fix: trtol=1, at about 1.7
+   times the CPU time.
+4. **Thick-oxide pad sense is late.** With the pad-facing devices on
+   sg13_hv, the awake 10 ps case gave 4.5 to 5.0 V on ain at tt; wider hv
+   devices, a coupled shunt and a filtered gate supply did not help.
+5. **VDD plateau under the zap.** The edge trigger ended 34 ns before the
+   static string fired. Fix: an edge hold of 100 to 200 ns. A MOS hold
+   capacitor fired the clamp on the power-up ramp, so it is MIM.
+6. **Drawn detector release.** Wiring on node a lowered the extracted
+   release at fast to 1.43 V, under the 1.45 V row, so the detector runs as
+   its schematic in the macro benches.
+7. **Leakage bench clock.** Gating the clock with ready raced the edge that
+   raises ready. Fix: a fixed clock enable in the low phase.
