@@ -48,54 +48,46 @@ The macro's ports are listed below.
 
 ## 2 Results
 
-Every figure below comes from the schematic, with estimated wire loads and
-no layout, in the run `signoff run signoff/lavis.toml` that `make test`
-starts (continuous integration on a clean clone). Corners are tt (1.2 V,
-27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C), with the
-conditions that a row sets itself. Mismatch rows give the range over 20
-fixed-seed samples at each corner.
+The figures below come from the schematic (the gating as its extracted
+layout), in the `signoff run signoff/lavis.toml` that CI ran on a clean
+clone of commit 89e05a6, unless the row names another run. That run printed
+the failing rows with their figures and did not keep the met ones, so the
+met figures come from the `signoff sim` runs named. Corners are tt (1.2 V,
+27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C).
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| hbm_node_peak, ain peak under 2 kV HBM | at most 2.5 V | 2.72 | 2.05 | 3.08 | not met, pending |
-| hbm_negative_node_min, ain under -2 kV HBM (stretch) | at least -0.5 V | -0.93 | | -0.87 | not met, no figure at slow |
-| ron, at VDD = 1.08 V | at most 1000 ohm | 51.3 | 443 | 20.1 | met |
-| ron_mismatch, at VDD = 1.08 V | at most 1000 ohm | 50.4 to 53.1 | 424 to 468 | 19.8 to 20.8 | met |
-| settle, error 100 ns after a full-scale step | at most 0.5 LSB | 0.131 | 0.241 | 0.492 | met |
-| kickback_forward, junction to well | at most 0.3 V | 0.252 | 0.217 | 0.268 | met |
-| trigger, VDD at 1 mA of clamp current | 1.5 to 3.0 V | 2.28 | 2.60 | 1.84 | met |
-| trigger_mismatch | 1.5 to 3.0 V | 2.26 to 2.30 | 2.59 to 2.62 | 1.81 to 1.85 | met |
-| release (project row), VDD at trig release | at least 1.45 V | 2.01 | 2.38 | 1.52 | met |
-| release_mismatch (project row) | at least 1.45 V | 1.99 to 2.03 | 2.36 to 2.40 | 1.48 to 1.54 | met |
-| clamp_dc, 1.32 V, 85 C | at most 10 uA | 0.0053 | 0.0011 | 0.026 | met |
-| clamp_ramp, 100 ns ramp to 1.32 V, 85 C | at most 10 uA | 0.128 | 0.034 | 0.687 | met |
-| wake_time, pd release to ready | at most 1000 ns | 594 | 591 | 648 | met |
-| wake_ron, Ron at the instant ready rises | at most 1000 ohm | 29.8 | 502 | 11.7 | met |
-| idd_active | at most 2 uA | 0.065 | | | met |
-| idd_powerdown | at most 200 nA | 61.6 | | | met |
-| idd_powerdown_hot, 85 C (stretch) | at most 50 nA | 366 | | | not met |
-| function_typical, worst sampled error | at most 0.5 LSB | 0.022 | | | met |
-| function, worst sampled error | at most 0.5 LSB | 0.022 | 0.025 | 0.430 | met |
-| model_ron | at most 10 % | | | | not built, pending |
-| logic_bench, logic_reset | 0 | | | | not built, pending |
-| logic_setup_slack, logic_hold_slack, logic_route | at least 0 ns, 0 | | | | not built, pending |
+| Row | Limit | tt | slow | fast | Status | Run |
+|---|---|---|---|---|---|---|
+| hbm_node_peak, awake and mid-wake | at most 2.5 V | | | 5.12 (worst) | not met, pending | CI, 89e05a6 |
+| hbm_idle_node_peak (project) | at most 2.5 V | 2.26 | 3.28 | | not met, pending | CI, 89e05a6 |
+| hbm_vdd_peak, hbm_idle_vdd_peak (project) | at most 3.3 V | 3.25 to 3.33 | | 3.39, 3.41 | not met, pending | CI, 89e05a6 |
+| hbm_oxide rows (project) | at most 2.5 V | | | 3.63 (hbm) | not met, pending | CI, 89e05a6 |
+| hbm_negative_node_min (stretch) | at least -0.5 V | no figure | | | not met | CI, 89e05a6 |
+| ron, at VDD = 1.08 V | at most 1000 ohm | 51.5 | 447 | 20.2 | met | switch branch 2cb7deb, signoff sim |
+| settle | at most 0.5 LSB | 0.136 | 0.265 | 0.184 | met | switch branch 2cb7deb |
+| kickback_forward | at most 0.3 V | 0.101 | 0.081 | 0.140 | met | switch branch 2cb7deb |
+| input_leakage (project) | at most 100 nA | 6.9 | 0.98 | no figure in CI | pending | switch branch 2cb7deb; CI |
+| function | at most 0.5 LSB | 0.019 | 0.027 | 0.290 | met | switch branch 2cb7deb |
+| trigger, release | 1.5 to 3.0 V, at least 1.45 V | 2.28, 2.01 | 2.60, 2.38 | 1.84, 1.51 | met | detector branch d71c3dc |
 
-The HBM row fails in one case of four, where the macro starts awake and the
-tester has no inductance. The pad then rises by volts in about 10 ps, and
-ain follows it through the closed switch for about 60 ps before the switch
-opens. With the standard's 7.5 uH, and from the cleared state, ain stays
-under 2.1 V at every corner. The negative HBM bench stops with 'timestep too
-small' in one case at slow, so the stretch row has no figure there. The
-cases that finished gave -0.77 to -1.01 V, short of the -0.5 V stretch limit. The
-power-down current at 85 C is dominated by the leakage of the sequencer's
-standard cells. The settling error at fast is mostly leakage at 85 C through
-the 1 kOhm source, not settling time, and leaves little margin.
+Every other row of the specification was met in the CI run of 89e05a6 or
+stands in `signoff/pending` with its reason. The thin-oxide rows fail
+because every thin device on vdd sees the VDD peak under the zap. The awake
+HBM case without inductance fails because the switch's pad-facing sense is
+now thick oxide and reacts too late to the 10 ps edge, while the pad starts
+at VDD.
 
 Compact models have no oxide breakdown, snapback or thermal failure, so
 these benches show that the converter's gate is isolated from the pad, not
 a kV rating. The resistance of the discharge paths is estimated by hand and
 stated in the pad diode and clamp netlists, because extraction gives
 capacitance only.
+
+The detector and the gating are drawn by layout/lavis_core.py from the
+kit's PCells. The gating passes its own configuration (DRC clean, LVS match)
+and runs extracted in every bench. The drawn detector lacks the edge hold
+added to its schematic since, so its LVS is open and the macro benches use
+its schematic. scripts/rule_check.py measures LU.b and the wide-metal
+spacing rules on each drawn block.
 
 ## 3 Use
 
@@ -121,22 +113,20 @@ that failed stands in the pending list, `signoff/pending`.
 | rtl/ | The wake-up sequencer in SystemVerilog |
 | flow/synth.tcl | Yosys mapping of the sequencer to the kit's standard cells |
 | scripts/yosys_to_spice.py | Writes the sequencer's SPICE netlist from Yosys's output |
+| scripts/oxide_probes.py, oxide_peak.py | Thin-oxide device list of the macro, and the worst gate-oxide voltage from the HBM waveforms |
+| scripts/rule_check.py | The project's own measure of LU.b and the wide-metal spacing rules |
 | benches/ | ngspice testbenches, and converter.sp, the converter's sampler and CDAC that load ain |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| tests/ | Tests of the netlist writer, their cases and the planted faults |
+| layout/lavis_core.py | KLayout script that draws the detector and the gating (the switch is drawn but not signed off) |
+| crossings/ | Corners for `make crossings`, outside CI |
+| tests/ | Tests of the netlist writer, the oxide measurement, the bench measurements and the rule script, their cases and the planted faults |
 | doc/ | Design review record and design notes |
 
 ## 5 Status
 
-The last `signoff run` ends SIGNOFF OPEN, so Lavis is not signed off. Every
-row that fails stands in `signoff/pending` with its reason, as does every
-part of the specification that is not built yet: the drawn and extracted
-core, the project's own measurement of two layout rules, the real-number
-model, the sequencer's self-checking bench, its Icarus reset test and its
-OpenROAD flow, the datasheet, and the planted faults that need those parts.
-One planted circuit fault is in place: tests/faults/well_on_pad.patch ties
-the switch pMOS well straight to the pad, and it fails the kickback row.
-
-A whole `signoff run` took 27 minutes of wall time and 157 minutes of CPU on
-8 cores, above the 25 minutes planned. The wake bench is the longest run,
-at about 11 minutes a corner.
+The last `signoff run` does not sign Lavis off. Every row that fails stands
+in `signoff/pending` with its reason, as does every part of the
+specification that is not built yet. The CI run of 89e05a6 took 45 minutes
+for signoff/lavis.toml on 8 cores, above the 30 minutes aimed at, mostly in
+the four HBM benches. `make crossings` runs the shortest bench of each block
+at the crossings of the ranges and has not been run yet.
