@@ -170,7 +170,7 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-7
      - hbm_neg gave no figure at slow.
      - moderate
-     - The HBM decks use trtol=1. All four benches gave figures at tt and slow on the first cut's switch; on the repaired switch hbm_neg stops at 2.32 us at tt, so the fix is not complete.
+     - The HBM decks use trtol=1. With it, the positive and negative HBM decks, each with all eight cases before the split, gave figures at tt and slow on the first cut's switch. On the repaired switch hbm_neg stops at 2.32 us at tt, so the fix is not complete.
      - hbm_neg and hbm_neg_idle benches; pending row hbm_neg_oxide
    * - FR-8
      - The wake bench took 11 minutes a corner with itl4=100 chgtol=1e-16.

@@ -58,8 +58,8 @@ met figures come from the `signoff sim` runs named. Corners are tt (1.2 V,
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
 | hbm_node_peak, awake and mid-wake | at most 2.5 V | | | 5.12 (worst) | not met, pending | CI, 89e05a6 |
-| hbm_idle_node_peak (project) | at most 2.5 V | 2.26 | 3.28 | | not met, pending | CI, 89e05a6 |
-| hbm_vdd_peak, hbm_idle_vdd_peak (project) | at most 3.3 V | 3.25 to 3.33 | | 3.39, 3.41 | not met, pending | CI, 89e05a6 |
+| hbm_idle_node_peak (project) | at most 2.5 V | | 3.28 (worst) | | not met, pending; 2.26 to 3.28 over the corners | CI, 89e05a6 |
+| hbm_vdd_peak, hbm_idle_vdd_peak (project) | at most 3.3 V | | | 3.39, 3.41 (worst) | not met, pending; 3.25 to 3.41 over the corners | CI, 89e05a6 |
 | hbm_oxide rows (project) | at most 2.5 V | | | 3.63 (hbm) | not met, pending | CI, 89e05a6 |
 | hbm_negative_node_min (stretch) | at least -0.5 V | no figure | | | not met | CI, 89e05a6 |
 | ron, at VDD = 1.08 V | at most 1000 ohm | 51.5 | 447 | 20.2 | met | switch branch 2cb7deb, signoff sim |
@@ -69,8 +69,10 @@ met figures come from the `signoff sim` runs named. Corners are tt (1.2 V,
 | function | at most 0.5 LSB | 0.019 | 0.027 | 0.290 | met | switch branch 2cb7deb |
 | trigger, release | 1.5 to 3.0 V, at least 1.45 V | 2.28, 2.01 | 2.60, 2.38 | 1.84, 1.51 | met | detector branch d71c3dc |
 
-Every other row of the specification was met in the CI run of 89e05a6 or
-stands in `signoff/pending` with its reason. The thin-oxide rows fail
+Every other binding and project row was met in the CI run of 89e05a6 or
+stands in `signoff/pending` with its reason. Two stretch rows are not met
+there: idd_powerdown_hot (348 nA at 85 C against 50 nA) and
+hbm_neg_idle_node_min (-0.90 V at slow against -0.5 V). The thin-oxide rows fail
 because every thin device on vdd sees the VDD peak under the zap. The awake
 HBM case without inductance fails because the switch's pad-facing sense is
 now thick oxide and reacts too late to the 10 ps edge, while the pad starts
