@@ -43,10 +43,13 @@ Vbench   vbench  0 {vdd}
 * The clock runs only while the sequencer wakes and stops low once ready
 * rises. Every edge costs the simulator about a second, and the macro
 * ignores its clock in READY anyway.
+* The source itself stops after its last cycle before the zap. Each of its
+* corners cuts the time step back to picoseconds even while the gate holds
+* clk low, which took two thirds of the time points of the 5 us after a zap.
 Vlow     tie_low  0 0
 Vrst     rst_in   0 pwl(0 0 20n 0 21n {powered*vdd})
 Vpd      pd_in    0 {pd_high*vdd}
-Vclk     clk_raw  0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
+Vclk     clk_raw  0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n {1 + clocked*floor(tzap/62.5n)})
 Vclk_on  clk_on   0 pwl(0 0 50n 0 51n {clocked*vdd} {tzap-100n} {clocked*vdd} {tzap-99n} 0)
 Xready_b ready_b  ready vbench 0 sg13g2_inv_1
 Xclkg    clk_in   clk_raw clk_on ready_b vbench 0 sg13g2_and3_1
