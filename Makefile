@@ -7,6 +7,7 @@ PYTHON    ?= python3
 CORNER    ?= tt
 CONFIG    := signoff/lavis.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 PDK_ROOT  ?= /opt/pdk
 STDCELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BENCHES   := hbm hbm_idle hbm_neg hbm_neg_idle ron settle kickback trigger clamp wake pulses supply system leakage
@@ -79,13 +80,26 @@ rules: layout
 check:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' own configurations are short, so they run beside the
+# macro's, two jobs each, and print once it is done.
 signoff: netlist layout
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+	    log=build/logs/$$(basename $$config .toml); \
+	    ( signoff run $$config -j 2 > $$log.log 2>&1; echo $$? > $$log.rc ) & \
+	done; \
+	echo "signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	    log=build/logs/$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config; \
-	done
-	@echo "Pending (signoff/pending):"
-	@cat signoff/pending
+	    cat $$log.log; \
+	    test "$$(cat $$log.rc)" = 0 || status=1; \
+	done; \
+	echo "Pending (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 test:
 	rm -rf build
