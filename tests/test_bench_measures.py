@@ -155,3 +155,19 @@ def test_system_fails_when_ready_never_rises(tmp_path):
     result, figures = run_deck(tmp_path, "system", "system_late.sp")
     assert result.returncode != 0
     assert "error_lsb" not in figures
+
+
+# ----------------------------------------------------------------------------
+# wake: time to ready and Ron with the gates frozen at ready
+# ----------------------------------------------------------------------------
+
+def test_wake_freezes_the_gates_at_ready(tmp_path):
+    figures = figure(tmp_path, "wake", "wake_ramp.sp", "ron_at_ready_ohm")
+    assert figures["ready_ns"] == pytest.approx(400, abs=2)
+    assert figures["ron_at_ready_ohm"] == pytest.approx(1000, rel=0.02)
+
+
+def test_wake_fails_when_ready_never_rises(tmp_path):
+    result, figures = run_deck(tmp_path, "wake", "wake_never.sp")
+    assert result.returncode != 0
+    assert "ron_at_ready_ohm" not in figures
