@@ -11,7 +11,10 @@ Lavis human-body model, -2 kV into the pad, power-down and unpowered
 * wake-up runs with the pad held just below vdd. With the default
 * truncation error tolerance, or with 3, both stopped with 'timestep too
 * small' at some corner.
-.option trtol=1
+* Newton's current test at vdd sums the leakage of the clamp and the pad
+* diodes, 9 mm of device width, and could not be met to the default 1 pA
+* in the tail of a zap. 100 pA is far below every current measured here.
+.option trtol=1 abstol=1e-10
 
 .include hbm_network.sp
 .include hbm_cases.sp
