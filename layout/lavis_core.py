@@ -158,7 +158,7 @@ class Block:
         if both_ends:
             poly_bottom = min(f[1] for f in fingers)
             low = min(poly_bottom, metal_bottom - 0.18)
-            self.box(cell, GATPOLY, fingers[0][0], low - 0.30, drains[-1][2] + 0.07, low)
+            self.box(cell, GATPOLY, fingers[0][0], low - 0.30, max(fingers[-1][2], drains[-1][2] + 0.07), low)
             for f in fingers:
                 self.box(cell, GATPOLY, f[0], low - 0.01, f[2], f[1] + 0.01)
             low_x = (drains[-1][0] + drains[-1][2]) / 2
@@ -186,9 +186,9 @@ class Block:
         # Tie ring and well
         bound = cell.dbbox()
         inner = (bound.left - RING_MARGIN, bound.bottom - RING_MARGIN, bound.right + RING_MARGIN, bound.top + RING_MARGIN)
-        outer = self.ring(cell, *inner, substrate=(kind == "nmos"))
+        outer = self.ring(cell, *inner, substrate=kind.startswith("nmos"))
         terminals.append((bulk, outer[0] + TIE_WIDTH / 2, outer[3] - TIE_WIDTH / 2))
-        if kind == "pmos":
+        if kind.startswith("pmos"):
             self.box(cell, NWELL, outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
         elif bulk != "vss":
             raise ValueError(f"{name}: an nMOS bulk must be the substrate")
@@ -389,73 +389,79 @@ GATING_NMOS = [
 
 # The pass devices have the pad on their outer (source) fingers and ain on
 # the inner ones, with gate straps at both finger ends. The kit's MOS PCells
-# place every contact 0.11 um from the gate, and a silicide block needs 0.2 um
-# from a contact and 0.42 um of width (Sal.e, Sal.a), so the pad-side
-# diffusions stay silicided.
+# place every contact 0.11 um from the gate and have no parameter to move it,
+# while a silicide block needs 0.2 um from a contact and 0.42 um of width
+# (Sal.e, Sal.a), so the pad-side diffusions stay silicided. Thick-oxide
+# devices are the kit's nmosHV and pmosHV.
 SWITCH_WELL = [
-    ("mos", "XMp",   "pmos", 400, 0.13, 80, "ain",  "gp",   "pad", "well", True),
-    ("mos", "XMwv",  "pmos", 40,  0.13, 8,  "well", "nx",   "vdd", "well"),
-    ("mos", "XMwp",  "pmos", 20,  0.13, 4,  "well", "vdd",  "pad", "well"),
-    ("mos", "XMwa",  "pmos", 4,   0.13, 1,  "well", "vdd",  "ain", "well"),
-    ("mos", "XMxp",  "pmos", 24,  0.13, 4,  "nx",   "vdd",  "pad", "well"),
-    ("mos", "XMxa",  "pmos", 2,   0.13, 1,  "nx",   "vdd",  "ain", "well"),
-    ("mos", "XMpoff", "pmos", 4,  0.13, 1,  "gp",   "on_p", "well", "well"),
-    ("mos", "XMpx",  "pmos", 40,  0.13, 8,  "gp",   "vdd",  "pad", "well"),
+    ("mos", "XMp",    "pmos",   400, 0.13, 80, "ain",  "gp",   "pad",  "well", True),
+    ("mos", "XMwv",   "pmos",   40,  0.13, 8,  "well", "nx",   "vdd",  "well"),
+    ("mos", "XMwp",   "pmosHV", 20,  0.45, 4,  "well", "vdd",  "pad",  "well"),
+    ("mos", "XMwa",   "pmosHV", 4,   0.45, 1,  "well", "vdd",  "ain",  "well"),
+    ("mos", "XMxp",   "pmosHV", 40,  0.45, 8,  "nx",   "vdd",  "pad",  "well"),
+    ("mos", "XMxa",   "pmosHV", 2,   0.45, 1,  "nx",   "vdd",  "ain",  "well"),
+    ("mos", "XMpoff", "pmosHV", 8,   0.45, 2,  "gp",   "on_p", "well", "well"),
+    ("mos", "XMpx",   "pmosHV", 80,  0.45, 16, "gp",   "vdd",  "pad",  "well"),
 ]
 
-SWITCH_PMOS = [
-    ("mos", "XMeip",  "pmos", 0.6,  0.13, 1, "en_b",  "en_sw", "vdd",  "vdd"),
-    ("mos", "XMop1",  "pmos", 2,    0.13, 1, "on_t",  "en_b",  "vdd",  "vdd"),
-    ("mos", "XMop2",  "pmos", 2,    0.13, 1, "on",    "trig",  "on_t", "vdd"),
-    ("mos", "XMfip",  "pmos", 1,    0.13, 1, "off",   "on",    "vdd",  "vdd"),
-    ("mos", "XMvip",  "pmos", 0.3,  0.13, 1, "ov_b",  "nx",    "vdd",  "vdd"),
-    ("mos", "XMvop",  "pmos", 0.3,  0.13, 1, "ov",    "ov_b",  "vdd",  "vdd"),
-    ("mos", "XMqp1",  "pmos", 2,    0.13, 1, "q_t",   "off",   "vdd",  "vdd"),
-    ("mos", "XMqp2",  "pmos", 2,    0.13, 1, "on_p",  "ov",    "q_t",  "vdd"),
-    ("mos", "XMnslow", "pmos", 0.15, 11,  1, "gn",    "off",   "vdd",  "vdd"),
-    ("mos", "XMnfin", "pmos", 1,    0.13, 1, "gn",    "fn_b",  "vdd",  "vdd"),
-    ("mos", "XMsnp",  "pmos", 0.6,  0.13, 1, "sn_b",  "gn",    "vdd",  "vdd"),
-    ("mos", "XMsnip", "pmos", 0.3,  0.13, 1, "sn",    "sn_b",  "vdd",  "vdd"),
-    ("mos", "XMfnp1", "pmos", 0.3,  0.13, 1, "fn_b",  "on",    "vdd",  "vdd"),
-    ("mos", "XMfnp2", "pmos", 0.3,  0.13, 1, "fn_b",  "sn",    "vdd",  "vdd"),
-    ("mos", "XMspp",  "pmos", 0.15, 4,    1, "sp",    "gp",    "vdd",  "vdd"),
-    ("mos", "XMfpp1", "pmos", 0.3,  0.13, 1, "fp_b",  "on_p",  "vdd",  "vdd"),
-    ("mos", "XMfpp2", "pmos", 0.3,  0.13, 1, "fp_b",  "sp",    "vdd",  "vdd"),
-    ("mos", "XMfpip", "pmos", 0.3,  0.13, 1, "fp",    "fp_b",  "vdd",  "vdd"),
-    ("mos", "XMokp1", "pmos", 0.6,  0.13, 1, "ok_t",  "fn_b",  "vdd",  "vdd"),
-    ("mos", "XMokp2", "pmos", 0.6,  0.13, 1, "sw_ok", "fp_b",  "ok_t", "vdd"),
+# The drivers' logic is one row, placed first and ordered along its signal
+# chains, so that its tracks stay short. The weak sense nodes sp and sn_b
+# carry little wiring that way.
+SWITCH_LOGIC = [
+    ("mos", "XMeip",   "pmos",   0.6,  0.13, 1, "en_b",  "en_sw", "vdd",  "vdd"),
+    ("mos", "XMein",   "nmos",   0.3,  0.13, 1,  "en_b",  "en_sw", "vss",  "vss"),
+    ("mos", "XMop1",   "pmos",   2,    0.13, 1, "on_t",  "en_b",  "vdd",  "vdd"),
+    ("mos", "XMop2",   "pmos",   2,    0.13, 1, "on",    "trig",  "on_t", "vdd"),
+    ("mos", "XMon1",   "nmos",   1,    0.13, 1,  "on",    "en_b",  "vss",  "vss"),
+    ("mos", "XMon2",   "nmos",   1,    0.13, 1,  "on",    "trig",  "vss",  "vss"),
+    ("mos", "XMfip",   "pmos",   1,    0.13, 1, "off",   "on",    "vdd",  "vdd"),
+    ("mos", "XMfin",   "nmos",   1,    0.13, 1,  "off",   "on",    "vss",  "vss"),
+    ("mos", "XMvip",   "pmosHV", 0.3,  0.45, 1, "ov_b",  "nx",    "vdd",  "vdd"),
+    ("mos", "XMvin",   "nmosHV", 0.3,  0.45, 1,  "ov_b",  "nx",    "vss",  "vss"),
+    ("mos", "XMvop",   "pmos",   0.3,  0.13, 1, "ov",    "ov_b",  "vdd",  "vdd"),
+    ("mos", "XMvon",   "nmos",   0.3,  0.13, 1,  "ov",    "ov_b",  "vss",  "vss"),
+    ("mos", "XMqp1",   "pmos",   2,    0.13, 1, "q_t",   "off",   "vdd",  "vdd"),
+    ("mos", "XMqp2",   "pmos",   2,    0.13, 1, "on_p",  "ov",    "q_t",  "vdd"),
+    ("mos", "XMqn1",   "nmos",   1,    0.13, 1,  "on_p",  "off",   "vss",  "vss"),
+    ("mos", "XMqn2",   "nmos",   1,    0.13, 1,  "on_p",  "ov",    "vss",  "vss"),
+    ("mos", "XMspp",   "pmosHV", 0.3,  1,    1, "sp",    "gp",    "vdd",  "vdd"),
+    ("mos", "XMspn",   "nmosHV", 0.6,  0.45, 1,  "sp",    "gp",    "vss",  "vss"),
+    ("mos", "XMfpp2",  "pmos",   0.3,  0.13, 1, "fp_b",  "sp",    "vdd",  "vdd"),
+    ("mos", "XMfpn2",  "nmos",   0.3,  0.13, 1,  "fp_t",  "sp",    "vss",  "vss"),
+    ("mos", "XMfpp1",  "pmos",   0.3,  0.13, 1, "fp_b",  "on_p",  "vdd",  "vdd"),
+    ("mos", "XMfpn1",  "nmos",   0.3,  0.13, 1,  "fp_b",  "on_p",  "fp_t", "vss"),
+    ("mos", "XMfpip",  "pmos",   0.3,  0.13, 1, "fp",    "fp_b",  "vdd",  "vdd"),
+    ("mos", "XMfpin",  "nmos",   0.15, 0.13, 1,  "fp",    "fp_b",  "vss",  "vss"),
+    ("mos", "XMokp1",  "pmos",   0.6,  0.13, 1, "ok_t",  "fn_b",  "vdd",  "vdd"),
+    ("mos", "XMokp2",  "pmos",   0.6,  0.13, 1, "sw_ok", "fp_b",  "ok_t", "vdd"),
+    ("mos", "XMokn1",  "nmos",   0.3,  0.13, 1,  "sw_ok", "fn_b",  "vss",  "vss"),
+    ("mos", "XMokn2",  "nmos",   0.3,  0.13, 1,  "sw_ok", "fp_b",  "vss",  "vss"),
+    ("mos", "XMfnp1",  "pmos",   0.3,  0.13, 1, "fn_b",  "on",    "vdd",  "vdd"),
+    ("mos", "XMfnp2",  "pmos",   0.3,  0.13, 1, "fn_b",  "sn",    "vdd",  "vdd"),
+    ("mos", "XMfnn1",  "nmos",   0.3,  0.13, 1,  "fn_b",  "on",    "fn_t", "vss"),
+    ("mos", "XMfnn2",  "nmos",   0.3,  0.13, 1,  "fn_t",  "sn",    "vss",  "vss"),
+    ("mos", "XMsnip",  "pmos",   0.3,  0.13, 1, "sn",    "sn_b",  "vdd",  "vdd"),
+    ("mos", "XMsnin",  "nmos",   0.15, 0.13, 1,  "sn",    "sn_b",  "vss",  "vss"),
+    ("mos", "XMsnp",   "pmos",   0.6,  0.13, 1, "sn_b",  "gn",    "vdd",  "vdd"),
+    ("mos", "XMsnn",   "nmos",   0.15, 4,    1,  "sn_b",  "gn",    "vss",  "vss"),
+    ("mos", "XMnfin",  "pmos",   1,    0.13, 1, "gn",    "fn_b",  "vdd",  "vdd"),
+    ("mos", "XMnslow", "pmos",   0.15, 11,   1, "gn",    "off",   "vdd",  "vdd"),
+    ("mos", "XMnoff",  "nmos",   2,    0.13, 1,  "gn",    "off",   "nlow", "vss"),
+    ("mos", "XMnh",    "nmos",   4,    0.13, 1,  "gn",    "vss",   "nlow", "vss"),
+    ("mos", "XMgu",    "pmos",   0.5,  0.5,  1, "lg",    "vss",   "vdd",  "vdd"),
+    ("mos", "XMxn",    "nmos",   0.15, 6,    1,  "nx",    "vdd",   "vss",  "vss"),
 ]
 
-SWITCH_NMOS = [
-    ("mos", "XMn",    "nmos", 100,  0.13, 20, "ain",   "gn",    "pad",  "vss", True),
-    ("mos", "XMxn",   "nmos", 0.15, 6,    1,  "nx",    "vdd",   "vss",  "vss"),
-    ("mos", "XMein",  "nmos", 0.3,  0.13, 1,  "en_b",  "en_sw", "vss",  "vss"),
-    ("mos", "XMon1",  "nmos", 1,    0.13, 1,  "on",    "en_b",  "vss",  "vss"),
-    ("mos", "XMon2",  "nmos", 1,    0.13, 1,  "on",    "trig",  "vss",  "vss"),
-    ("mos", "XMfin",  "nmos", 1,    0.13, 1,  "off",   "on",    "vss",  "vss"),
-    ("mos", "XMvin",  "nmos", 0.3,  0.13, 1,  "ov_b",  "nx",    "vss",  "vss"),
-    ("mos", "XMvon",  "nmos", 0.3,  0.13, 1,  "ov",    "ov_b",  "vss",  "vss"),
-    ("mos", "XMqn1",  "nmos", 1,    0.13, 1,  "on_p",  "off",   "vss",  "vss"),
-    ("mos", "XMqn2",  "nmos", 1,    0.13, 1,  "on_p",  "ov",    "vss",  "vss"),
-    ("mos", "XMlv",   "nmos", 1,    0.13, 1,  "nlow",  "vdd",   "vss",  "vss"),
-    ("mos", "XMlp",   "nmos", 1,    0.13, 1,  "nlow",  "vss",   "pad",  "vss"),
-    ("mos", "XMnh",   "nmos", 1,    0.13, 1,  "gn",    "vss",   "nlow", "vss"),
-    ("mos", "XMnoff", "nmos", 2,    0.13, 1,  "gn",    "off",   "nlow", "vss"),
-    ("mos", "XMnx",   "nmos", 10,   0.13, 2,  "gn",    "nx",    "nlow", "vss"),
-    ("mos", "XMsnn",  "nmos", 0.15, 4,    1,  "sn_b",  "gn",    "vss",  "vss"),
-    ("mos", "XMsnin", "nmos", 0.15, 0.13, 1,  "sn",    "sn_b",  "vss",  "vss"),
-    ("mos", "XMfnn1", "nmos", 0.3,  0.13, 1,  "fn_b",  "on",    "fn_t", "vss"),
-    ("mos", "XMfnn2", "nmos", 0.3,  0.13, 1,  "fn_t",  "sn",    "vss",  "vss"),
-    ("mos", "XMpslow", "nmos", 0.4, 11,   1,  "gp",    "on_p",  "vss",  "vss"),
-    ("mos", "XMpfin", "nmos", 2,    0.13, 1,  "gp",    "fp",    "vss",  "vss"),
-    ("mos", "XMspn",  "nmos", 0.6,  0.13, 1,  "sp",    "gp",    "vss",  "vss"),
-    ("mos", "XMfpn1", "nmos", 0.3,  0.13, 1,  "fp_b",  "on_p",  "fp_t", "vss"),
-    ("mos", "XMfpn2", "nmos", 0.3,  0.13, 1,  "fp_t",  "sp",    "vss",  "vss"),
-    ("mos", "XMfpin", "nmos", 0.15, 0.13, 1,  "fp",    "fp_b",  "vss",  "vss"),
-    ("mos", "XMokn1", "nmos", 0.3,  0.13, 1,  "sw_ok", "fn_b",  "vss",  "vss"),
-    ("mos", "XMokn2", "nmos", 0.3,  0.13, 1,  "sw_ok", "fp_b",  "vss",  "vss"),
-    ("mos", "XMsh",   "nmos", 10,   0.13, 2,  "ain",   "trig",  "vss",  "vss"),
-    ("mos", "XMsx",   "nmos", 40,   0.13, 8,  "ain",   "nx",    "vss",  "vss"),
+SWITCH_POWER = [
+    ("mos", "XMn",     "nmos",   100,  0.13, 20, "ain",   "gn",    "pad",  "vss", True),
+    ("mos", "XMnx",    "nmosHV", 20,   0.45, 4,  "gn",    "nx",    "nlow", "vss"),
+    ("mos", "XMlv",    "nmos",   20,   0.13, 4,  "nlow",  "lg",    "vss",  "vss"),
+    ("mos", "XMlp",    "nmosHV", 10,   0.45, 2,  "nlow",  "vss",   "pad",  "vss"),
+    ("mos", "XMgd",    "nmosHV", 8,    0.45, 2,  "lg",    "vss",   "pad",  "vss"),
+    ("mos", "XMpslow", "nmosHV", 0.6,  2,    1,  "gp",    "on_p",  "vss",  "vss"),
+    ("mos", "XMpfin",  "nmosHV", 8,    0.45, 2,  "gp",    "fp",    "vss",  "vss"),
+    ("mos", "XMsh",    "nmosHV", 10,   0.45, 2,  "ain",   "trig",  "vss",  "vss"),
+    ("mos", "XMsx",    "nmosHV", 40,   0.45, 8,  "ain",   "nx",    "vss",  "vss"),
 ]
 
 SWITCH_CAPACITORS = [
@@ -470,13 +476,17 @@ SWITCH_CAPACITORS = [
 # XCa sit at the near ends of their rows.
 DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "b", "trig_b", "trig"]
 
+# The sense nodes sp and sn_b and the ramping gates lie beside supplies or
+# nodes that stay still while the gates ramp.
+SWITCH_TRACKS = ["ain", "vss", "gp", "vdd", "sp", "trig", "gn", "en_sw", "sn_b", "well", "pad", "nx"]
+
 BLOCKS = {
     "lavis_detector": (["vdd", "vss", "trig", "trig_b"],
                        [DETECTOR_PMOS, DETECTOR_STRING], [DETECTOR_NMOS, DETECTOR_RESISTORS], DETECTOR_TRACKS),
     "lavis_gating":   (["vdd", "vss", "pd", "trig_b", "en", "en_sw"],
                        [GATING_PMOS], [GATING_NMOS]),
     "lavis_switch":   (["pad", "ain", "vdd", "vss", "en_sw", "trig", "well", "sw_ok"],
-                       [SWITCH_PMOS, SWITCH_WELL], [SWITCH_NMOS, SWITCH_CAPACITORS]),
+                       [SWITCH_LOGIC, SWITCH_WELL], [SWITCH_POWER, SWITCH_CAPACITORS], SWITCH_TRACKS),
 }
 
 
