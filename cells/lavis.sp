@@ -14,6 +14,12 @@ Xclamp    vdd vss trig                        lavis_clamp
 Xdetector vdd vss trig trig_b                 lavis_detector
 Xgating   vdd vss pd trig_b en en_sw          lavis_gating
 Xswitch   pad ain vdd vss en_sw trig well sw_ok lavis_switch
+
+* Switch n-well to substrate, which neither the pMOS model nor the extraction
+* holds. The drawn wells cover 1057 um2 with 366 um of edge, which the kit's
+* n-well diode (ddnwpsub, 0.070 fF/um2 and 0.47 fF/um at zero bias) turns
+* into 292 fF at 0 V and 200 fF at 1.2 V.
+Cnwell    well vss 200f
 .ends lavis_analog
 
 * ----------------------------------------------------------------------------

@@ -152,19 +152,11 @@ XMsx    ain  nx   vss  vss   sg13_hv_nmos w=40u  l=0.45u ng=8   $ sinks the swit
 XCain   ain  vss  cap_cmim w=26u l=26u                          $ 1 pF
 
 * ----------------------------------------------------------------------------
-* Well capacitance and wire loads
+* Parasitics
 * ----------------------------------------------------------------------------
 
-* n-well to substrate, which the pMOS model omits. Device capacitance, kept
-* after extraction. Drawn well about 35 um x 15 um (525 um2, 100 um edge)
-* at 0.07 fF/um2 and 0.4 fF/um, the zero-bias figures of the kit's
-* n-well-to-substrate diode model (ddnwpsub), the nearest that it gives.
-Cnwell  well vss 77f
-
-Cwgn    gn   vss 15f    $ wire load, gate strap along 20 fingers
-Cwgp    gp   vss 30f    $ wire load, gate strap along 80 fingers
-Cwwell  well vss 15f    $ wire load, selector to switch well
-Cwnlow  nlow vss 10f    $ wire load, selector to the gn pull-downs
-Cwlg    lg   vss 5f     $ wire load, selector gate
+* The wiring of the drawn switch comes from its extraction, so the cell holds
+* no wire loads. The n-well-to-substrate capacitance of the well port is in
+* the level above, because neither the pMOS model nor the extraction has it.
 
 .ends lavis_switch
