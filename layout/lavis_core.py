@@ -394,79 +394,79 @@ GATING_NMOS = [
 # (Sal.e, Sal.a), so the pad-side diffusions stay silicided. Thick-oxide
 # devices are the kit's nmosHV and pmosHV.
 SWITCH_WELL = [
-    ("mos", "XMp",    "pmos",   400, 0.13, 80, "ain",  "gp",   "pad",  "well", True),
-    ("mos", "XMwv",   "pmos",   40,  0.13, 8,  "well", "nx",   "vdd",  "well"),
-    ("mos", "XMwp",   "pmosHV", 20,  0.45, 4,  "well", "vdd",  "pad",  "well"),
-    ("mos", "XMwa",   "pmosHV", 4,   0.45, 1,  "well", "vdd",  "ain",  "well"),
-    ("mos", "XMxp",   "pmosHV", 40,  0.45, 8,  "nx",   "vdd",  "pad",  "well"),
-    ("mos", "XMxa",   "pmosHV", 2,   0.45, 1,  "nx",   "vdd",  "ain",  "well"),
-    ("mos", "XMpoff", "pmosHV", 8,   0.45, 2,  "gp",   "on_p", "well", "well"),
-    ("mos", "XMpx",   "pmosHV", 80,  0.45, 16, "gp",   "vdd",  "pad",  "well"),
+    ("mos", "XMp",     "pmos",   400,  0.13, 80, "ain",   "gp",    "pad",   "well", True),
+    ("mos", "XMwv",    "pmos",   40,   0.13, 8,  "well",  "nx",    "vdd",   "well"),
+    ("mos", "XMwp",    "pmosHV", 20,   0.45, 4,  "well",  "vdd",   "pad",   "well"),
+    ("mos", "XMwa",    "pmosHV", 4,    0.45, 1,  "well",  "vdd",   "ain",   "well"),
+    ("mos", "XMxp",    "pmosHV", 40,   0.45, 8,  "nx",    "vdd",   "pad",   "well"),
+    ("mos", "XMxa",    "pmosHV", 2,    0.45, 1,  "nx",    "vdd",   "ain",   "well"),
+    ("mos", "XMpoff",  "pmosHV", 8,    0.45, 2,  "gp",    "on_p",  "well",  "well"),
+    ("mos", "XMpx",    "pmosHV", 80,   0.45, 16, "gp",    "vdd",   "pad",   "well"),
 ]
 
 # The drivers' logic is one row, placed first and ordered along its signal
-# chains, so that its tracks stay short. The weak sense nodes sp and sn_b
-# carry little wiring that way.
+# chains, so that its tracks stay short. The gp sense comes last, next to
+# the pass devices. Its pull-up is weak, and 6 fF of wiring on sp delayed
+# sw_ok by 50 ns at slow in the extracted switch.
 SWITCH_LOGIC = [
-    ("mos", "XMeip",   "pmos",   0.6,  0.13, 1, "en_b",  "en_sw", "vdd",  "vdd"),
-    ("mos", "XMein",   "nmos",   0.3,  0.13, 1,  "en_b",  "en_sw", "vss",  "vss"),
-    ("mos", "XMop1",   "pmos",   2,    0.13, 1, "on_t",  "en_b",  "vdd",  "vdd"),
-    ("mos", "XMop2",   "pmos",   2,    0.13, 1, "on",    "trig",  "on_t", "vdd"),
-    ("mos", "XMon1",   "nmos",   1,    0.13, 1,  "on",    "en_b",  "vss",  "vss"),
-    ("mos", "XMon2",   "nmos",   1,    0.13, 1,  "on",    "trig",  "vss",  "vss"),
-    ("mos", "XMfip",   "pmos",   1,    0.13, 1, "off",   "on",    "vdd",  "vdd"),
-    ("mos", "XMfin",   "nmos",   1,    0.13, 1,  "off",   "on",    "vss",  "vss"),
-    ("mos", "XMvip",   "pmosHV", 0.3,  0.45, 1, "ov_b",  "nx",    "vdd",  "vdd"),
-    ("mos", "XMvin",   "nmosHV", 0.3,  0.45, 1,  "ov_b",  "nx",    "vss",  "vss"),
-    ("mos", "XMvop",   "pmos",   0.3,  0.13, 1, "ov",    "ov_b",  "vdd",  "vdd"),
-    ("mos", "XMvon",   "nmos",   0.3,  0.13, 1,  "ov",    "ov_b",  "vss",  "vss"),
-    ("mos", "XMqp1",   "pmos",   2,    0.13, 1, "q_t",   "off",   "vdd",  "vdd"),
-    ("mos", "XMqp2",   "pmos",   2,    0.13, 1, "on_p",  "ov",    "q_t",  "vdd"),
-    ("mos", "XMqn1",   "nmos",   1,    0.13, 1,  "on_p",  "off",   "vss",  "vss"),
-    ("mos", "XMqn2",   "nmos",   1,    0.13, 1,  "on_p",  "ov",    "vss",  "vss"),
-    ("mos", "XMspp",   "pmosHV", 0.3,  1,    1, "sp",    "gp",    "vdd",  "vdd"),
-    ("mos", "XMspn",   "nmosHV", 0.6,  0.45, 1,  "sp",    "gp",    "vss",  "vss"),
-    ("mos", "XMfpp2",  "pmos",   0.3,  0.13, 1, "fp_b",  "sp",    "vdd",  "vdd"),
-    ("mos", "XMfpn2",  "nmos",   0.3,  0.13, 1,  "fp_t",  "sp",    "vss",  "vss"),
-    ("mos", "XMfpp1",  "pmos",   0.3,  0.13, 1, "fp_b",  "on_p",  "vdd",  "vdd"),
-    ("mos", "XMfpn1",  "nmos",   0.3,  0.13, 1,  "fp_b",  "on_p",  "fp_t", "vss"),
-    ("mos", "XMfpip",  "pmos",   0.3,  0.13, 1, "fp",    "fp_b",  "vdd",  "vdd"),
-    ("mos", "XMfpin",  "nmos",   0.15, 0.13, 1,  "fp",    "fp_b",  "vss",  "vss"),
-    ("mos", "XMokp1",  "pmos",   0.6,  0.13, 1, "ok_t",  "fn_b",  "vdd",  "vdd"),
-    ("mos", "XMokp2",  "pmos",   0.6,  0.13, 1, "sw_ok", "fp_b",  "ok_t", "vdd"),
-    ("mos", "XMokn1",  "nmos",   0.3,  0.13, 1,  "sw_ok", "fn_b",  "vss",  "vss"),
-    ("mos", "XMokn2",  "nmos",   0.3,  0.13, 1,  "sw_ok", "fp_b",  "vss",  "vss"),
-    ("mos", "XMfnp1",  "pmos",   0.3,  0.13, 1, "fn_b",  "on",    "vdd",  "vdd"),
-    ("mos", "XMfnp2",  "pmos",   0.3,  0.13, 1, "fn_b",  "sn",    "vdd",  "vdd"),
-    ("mos", "XMfnn1",  "nmos",   0.3,  0.13, 1,  "fn_b",  "on",    "fn_t", "vss"),
-    ("mos", "XMfnn2",  "nmos",   0.3,  0.13, 1,  "fn_t",  "sn",    "vss",  "vss"),
-    ("mos", "XMsnip",  "pmos",   0.3,  0.13, 1, "sn",    "sn_b",  "vdd",  "vdd"),
-    ("mos", "XMsnin",  "nmos",   0.15, 0.13, 1,  "sn",    "sn_b",  "vss",  "vss"),
-    ("mos", "XMsnp",   "pmos",   0.6,  0.13, 1, "sn_b",  "gn",    "vdd",  "vdd"),
-    ("mos", "XMsnn",   "nmos",   0.15, 4,    1,  "sn_b",  "gn",    "vss",  "vss"),
-    ("mos", "XMnfin",  "pmos",   1,    0.13, 1, "gn",    "fn_b",  "vdd",  "vdd"),
-    ("mos", "XMnslow", "pmos",   0.15, 11,   1, "gn",    "off",   "vdd",  "vdd"),
-    ("mos", "XMnoff",  "nmos",   2,    0.13, 1,  "gn",    "off",   "nlow", "vss"),
-    ("mos", "XMnh",    "nmos",   4,    0.13, 1,  "gn",    "vss",   "nlow", "vss"),
-    ("mos", "XMgu",    "pmos",   0.5,  0.5,  1, "lg",    "vss",   "vdd",  "vdd"),
-    ("mos", "XMxn",    "nmos",   0.15, 6,    1,  "nx",    "vdd",   "vss",  "vss"),
+    ("mos", "XMeip",   "pmos",   0.6,  0.13, 1,  "en_b",  "en_sw", "vdd",   "vdd"),
+    ("mos", "XMein",   "nmos",   0.3,  0.13, 1,  "en_b",  "en_sw", "vss",   "vss"),
+    ("mos", "XMop1",   "pmos",   2,    0.13, 1,  "on_t",  "en_b",  "vdd",   "vdd"),
+    ("mos", "XMop2",   "pmos",   2,    0.13, 1,  "on",    "trig",  "on_t",  "vdd"),
+    ("mos", "XMon1",   "nmos",   1,    0.13, 1,  "on",    "en_b",  "vss",   "vss"),
+    ("mos", "XMon2",   "nmos",   1,    0.13, 1,  "on",    "trig",  "vss",   "vss"),
+    ("mos", "XMfip",   "pmos",   1,    0.13, 1,  "off",   "on",    "vdd",   "vdd"),
+    ("mos", "XMfin",   "nmos",   1,    0.13, 1,  "off",   "on",    "vss",   "vss"),
+    ("mos", "XMvip",   "pmosHV", 0.3,  0.45, 1,  "ov_b",  "nx",    "vdd",   "vdd"),
+    ("mos", "XMvin",   "nmosHV", 0.3,  0.45, 1,  "ov_b",  "nx",    "vss",   "vss"),
+    ("mos", "XMvop",   "pmos",   0.3,  0.13, 1,  "ov",    "ov_b",  "vdd",   "vdd"),
+    ("mos", "XMvon",   "nmos",   0.3,  0.13, 1,  "ov",    "ov_b",  "vss",   "vss"),
+    ("mos", "XMqp1",   "pmos",   2,    0.13, 1,  "q_t",   "off",   "vdd",   "vdd"),
+    ("mos", "XMqp2",   "pmos",   2,    0.13, 1,  "on_p",  "ov",    "q_t",   "vdd"),
+    ("mos", "XMqn1",   "nmos",   1,    0.13, 1,  "on_p",  "off",   "vss",   "vss"),
+    ("mos", "XMqn2",   "nmos",   1,    0.13, 1,  "on_p",  "ov",    "vss",   "vss"),
+    ("mos", "XMokp1",  "pmos",   0.6,  0.13, 1,  "ok_t",  "fn_b",  "vdd",   "vdd"),
+    ("mos", "XMokp2",  "pmos",   0.6,  0.13, 1,  "sw_ok", "fp_b",  "ok_t",  "vdd"),
+    ("mos", "XMokn1",  "nmos",   0.3,  0.13, 1,  "sw_ok", "fn_b",  "vss",   "vss"),
+    ("mos", "XMokn2",  "nmos",   0.3,  0.13, 1,  "sw_ok", "fp_b",  "vss",   "vss"),
+    ("mos", "XMfnp1",  "pmos",   0.3,  0.13, 1,  "fn_b",  "on",    "vdd",   "vdd"),
+    ("mos", "XMfnp2",  "pmos",   0.3,  0.13, 1,  "fn_b",  "sn",    "vdd",   "vdd"),
+    ("mos", "XMfnn1",  "nmos",   0.3,  0.13, 1,  "fn_b",  "on",    "fn_t",  "vss"),
+    ("mos", "XMfnn2",  "nmos",   0.3,  0.13, 1,  "fn_t",  "sn",    "vss",   "vss"),
+    ("mos", "XMsnip",  "pmos",   0.3,  0.13, 1,  "sn",    "sn_b",  "vdd",   "vdd"),
+    ("mos", "XMsnin",  "nmos",   0.15, 0.13, 1,  "sn",    "sn_b",  "vss",   "vss"),
+    ("mos", "XMsnp",   "pmos",   0.6,  0.13, 1,  "sn_b",  "gn",    "vdd",   "vdd"),
+    ("mos", "XMsnn",   "nmos",   0.15, 4,    1,  "sn_b",  "gn",    "vss",   "vss"),
+    ("mos", "XMnfin",  "pmos",   1,    0.13, 1,  "gn",    "fn_b",  "vdd",   "vdd"),
+    ("mos", "XMnslow", "pmos",   0.15, 11,   1,  "gn",    "off",   "vdd",   "vdd"),
+    ("mos", "XMnoff",  "nmos",   2,    0.13, 1,  "gn",    "off",   "nlow",  "vss"),
+    ("mos", "XMnh",    "nmos",   4,    0.13, 1,  "gn",    "vss",   "nlow",  "vss"),
+    ("mos", "XMgu",    "pmos",   0.5,  0.5,  1,  "lg",    "vss",   "vdd",   "vdd"),
+    ("mos", "XMxn",    "nmos",   0.15, 6,    1,  "nx",    "vdd",   "vss",   "vss"),
+    ("mos", "XMfpin",  "nmos",   0.15, 0.13, 1,  "fp",    "fp_b",  "vss",   "vss"),
+    ("mos", "XMfpip",  "pmos",   0.3,  0.13, 1,  "fp",    "fp_b",  "vdd",   "vdd"),
+    ("mos", "XMfpn1",  "nmos",   0.3,  0.13, 1,  "fp_b",  "on_p",  "fp_t",  "vss"),
+    ("mos", "XMfpp1",  "pmos",   0.3,  0.13, 1,  "fp_b",  "on_p",  "vdd",   "vdd"),
+    ("mos", "XMfpn2",  "nmos",   0.3,  0.13, 1,  "fp_t",  "sp",    "vss",   "vss"),
+    ("mos", "XMfpp2",  "pmos",   0.3,  0.13, 1,  "fp_b",  "sp",    "vdd",   "vdd"),
+    ("mos", "XMspn",   "nmosHV", 0.6,  0.45, 1,  "sp",    "gp",    "vss",   "vss"),
+    ("mos", "XMspp",   "pmosHV", 0.3,  1,    1,  "sp",    "gp",    "vdd",   "vdd"),
 ]
 
+# The wide devices and both capacitors lie below the channel, the gp
+# drivers and XCpg ahead of the pass devices, so that gp and ain stay short.
 SWITCH_POWER = [
-    ("mos", "XMn",     "nmos",   100,  0.13, 20, "ain",   "gn",    "pad",  "vss", True),
-    ("mos", "XMnx",    "nmosHV", 20,   0.45, 4,  "gn",    "nx",    "nlow", "vss"),
-    ("mos", "XMlv",    "nmos",   20,   0.13, 4,  "nlow",  "lg",    "vss",  "vss"),
-    ("mos", "XMlp",    "nmosHV", 10,   0.45, 2,  "nlow",  "vss",   "pad",  "vss"),
-    ("mos", "XMgd",    "nmosHV", 8,    0.45, 2,  "lg",    "vss",   "pad",  "vss"),
-    ("mos", "XMpslow", "nmosHV", 0.6,  2,    1,  "gp",    "on_p",  "vss",  "vss"),
-    ("mos", "XMpfin",  "nmosHV", 8,    0.45, 2,  "gp",    "fp",    "vss",  "vss"),
-    ("mos", "XMsh",    "nmosHV", 10,   0.45, 2,  "ain",   "trig",  "vss",  "vss"),
-    ("mos", "XMsx",    "nmosHV", 40,   0.45, 8,  "ain",   "nx",    "vss",  "vss"),
-]
-
-SWITCH_CAPACITORS = [
-    ("capacitor", "XCpg",  32, 32, "pad", "gp"),
+    ("mos", "XMpfin",  "nmosHV", 8,    0.45, 2,  "gp",    "fp",    "vss",   "vss"),
+    ("mos", "XMpslow", "nmosHV", 0.6,  2,    1,  "gp",    "on_p",  "vss",   "vss"),
+    ("capacitor", "XCpg", 32, 32, "pad", "gp"),
+    ("mos", "XMn",     "nmos",   100,  0.13, 20, "ain",   "gn",    "pad",   "vss", True),
+    ("mos", "XMnx",    "nmosHV", 20,   0.45, 4,  "gn",    "nx",    "nlow",  "vss"),
+    ("mos", "XMsh",    "nmosHV", 10,   0.45, 2,  "ain",   "trig",  "vss",   "vss"),
+    ("mos", "XMsx",    "nmosHV", 40,   0.45, 8,  "ain",   "nx",    "vss",   "vss"),
     ("capacitor", "XCain", 26, 26, "ain", "vss"),
+    ("mos", "XMlv",    "nmos",   20,   0.13, 4,  "nlow",  "lg",    "vss",   "vss"),
+    ("mos", "XMlp",    "nmosHV", 10,   0.45, 2,  "nlow",  "vss",   "pad",   "vss"),
+    ("mos", "XMgd",    "nmosHV", 8,    0.45, 2,  "lg",    "vss",   "pad",   "vss"),
 ]
 
 # Channel tracks from the bottom up. sense carries 1 MOhm and a has a pull-up
@@ -476,9 +476,12 @@ SWITCH_CAPACITORS = [
 # XCa sit at the near ends of their rows.
 DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "b", "trig_b", "trig"]
 
-# The sense nodes sp and sn_b and the ramping gates lie beside supplies or
-# nodes that stay still while the gates ramp.
-SWITCH_TRACKS = ["ain", "vss", "gp", "vdd", "sp", "trig", "gn", "en_sw", "sn_b", "well", "pad", "nx"]
+# Channel tracks from the bottom up. The wide devices lie below the channel
+# and the logic above it, so the nets of each sit on their own side. The
+# weak sense nodes sp and sn_b come last, so that their verticals are short.
+SWITCH_TRACKS = ["ain", "vss", "pad", "gn", "nlow", "lg", "gp", "well", "trig", "nx", "vdd",
+                 "on_p", "fp", "off", "on", "en_sw", "sw_ok", "en_b", "on_t", "ov_b", "ov", "q_t",
+                 "ok_t", "fn_b", "fn_t", "sn", "fp_b", "fp_t", "sn_b", "sp"]
 
 BLOCKS = {
     "lavis_detector": (["vdd", "vss", "trig", "trig_b"],
@@ -486,7 +489,7 @@ BLOCKS = {
     "lavis_gating":   (["vdd", "vss", "pd", "trig_b", "en", "en_sw"],
                        [GATING_PMOS], [GATING_NMOS]),
     "lavis_switch":   (["pad", "ain", "vdd", "vss", "en_sw", "trig", "well", "sw_ok"],
-                       [SWITCH_LOGIC, SWITCH_WELL], [SWITCH_POWER, SWITCH_CAPACITORS], SWITCH_TRACKS),
+                       [SWITCH_LOGIC, SWITCH_WELL], [SWITCH_POWER], SWITCH_TRACKS),
 }
 
 
