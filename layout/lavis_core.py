@@ -133,6 +133,7 @@ class Block:
         """A MOS with a gate strap over its drains, Metal1 buses and its own tie ring."""
         cell = self.layout.create_cell(name)
         device = self.pcell(cell, kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+        kind = kind.removesuffix("HV")
         strips = [s for s in self.shapes_of(device, METAL1)]
         strips = sorted(set(strips), key=lambda s: s[0])
         fingers = sorted(self.shapes_of(device, GATPOLY), key=lambda s: s[0])
@@ -186,9 +187,9 @@ class Block:
         # Tie ring and well
         bound = cell.dbbox()
         inner = (bound.left - RING_MARGIN, bound.bottom - RING_MARGIN, bound.right + RING_MARGIN, bound.top + RING_MARGIN)
-        outer = self.ring(cell, *inner, substrate=kind.startswith("nmos"))
+        outer = self.ring(cell, *inner, substrate=(kind == "nmos"))
         terminals.append((bulk, outer[0] + TIE_WIDTH / 2, outer[3] - TIE_WIDTH / 2))
-        if kind.startswith("pmos"):
+        if kind == "pmos":
             self.box(cell, NWELL, outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
         elif bulk != "vss":
             raise ValueError(f"{name}: an nMOS bulk must be the substrate")
