@@ -33,19 +33,22 @@ Xconverter ain top vdd 0 sample clear_low clear_high lavis_converter
 * 1500 ns         pd asserted, sampler closed, pad = ain = VDD
 * 2500 ns         pd asserted, sampler open, pad = ain = VDD
 * 2700 ns         pd released, source back to 0 V
-* 3200 ns         sampler closes onto the CDAC held at VDD, pd asserted
-*                 since 3150 ns, pad = ain = 0 V
+* 3400 ns         sampler closes onto the CDAC held at VDD, pd asserted
+*                 since 3350 ns, pad = ain = 0 V
+
+* The wake after 2700 ns takes up to 500 ns at slow, so the last case
+* starts 700 ns later.
 Ven_in     en_in     0 PWL(0 0 20n 0 21n {vdd})
 Vpd_in     pd_in     0 PWL(0 0 1500n 0 1501n {vdd} 1800n {vdd} 1801n 0
 +                          2500n 0 2501n {vdd} 2700n {vdd} 2701n 0
-+                          3150n 0 3151n {vdd})
++                          3350n 0 3351n {vdd})
 Vsample_in sample_in 0 PWL(0 0 600n 0 601n {vdd} 900n {vdd} 901n 0
 +                          1200n 0 1201n {vdd} 2300n {vdd} 2301n 0
-+                          3200n 0 3201n {vdd})
++                          3400n 0 3401n {vdd})
 Vlow_in    low_in    0 PWL(0 {vdd} 400n {vdd} 401n 0 950n 0 951n {vdd}
 +                          1150n {vdd} 1151n 0)
 Vhigh_in   high_in   0 PWL(0 0 450n 0 451n {vdd} 550n {vdd} 551n 0
-+                          3000n 0 3001n {vdd} 3100n {vdd} 3101n 0)
++                          3200n 0 3201n {vdd} 3300n {vdd} 3301n 0)
 
 Xbuf_en     en         en_in     vbench 0 sg13g2_buf_1
 Xbuf_pd     pd         pd_in     vbench 0 sg13g2_buf_1
@@ -61,15 +64,22 @@ Rsource source pad 1k
 * ----------------------------------------------------------------------------
 
 .control
+set num_threads=1
 save v(pad) v(ain) v(vdd) v(well) v(sw_ok)
 +    v(xmacro.xswitch.gp) v(xmacro.xswitch.nx)
-tran 0.5n 3400n
+tran 0.5n 3600n
+
+let tend = time[length(time) - 1]
+if tend < 3599n
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 
 * Each case must start from a finished switch
 meas tran swok_first find v(sw_ok) at=590n
 meas tran swok_pd find v(sw_ok) at=1490n
 meas tran swok_open find v(sw_ok) at=2490n
-meas tran swok_last find v(sw_ok) at=3140n
+meas tran swok_last find v(sw_ok) at=3340n
 if swok_first < 0.9*vdd_level
   echo "sw_ok low before the first kick"
   quit 1

@@ -64,11 +64,19 @@ Itest 0 ain PULSE({-itest} {itest} {tsweep} 0.5n 0.5n {tstep/2 - 0.5n} {tstep})
 * ----------------------------------------------------------------------------
 
 .control
+set num_threads=1
 save v(pad) v(ain) v(sw_ok)
 let tstop = tsweep + npoint*tstep
 tran 0.5n $&tstop
 
+let tend = time[length(time) - 1]
+if tend < tstop - 1n
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
+
 * sw_ok must be high over the whole sweep
+let swok_min = -1
 meas tran swok_min min v(sw_ok) from=$&tsweep to=$&tstop
 if swok_min < 0.9*vdd_level
   echo "sw_ok low during the sweep ($&swok_min V)"

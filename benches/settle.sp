@@ -54,11 +54,19 @@ Rsource source pad 1k
 * ----------------------------------------------------------------------------
 
 .control
+set num_threads=1
 save v(top) v(source) v(sw_ok)
 let tend = tstep + 110n
 let tmeasure = tstep + 0.5n + 100n
 tran 0.1n $&tend
 
+let tfinal = time[length(time) - 1]
+if tfinal < tend - 0.1n
+  echo "error: the transient stopped at $&tfinal s"
+  quit 1
+end
+
+let swok_at_step = -1
 meas tran swok_at_step find v(sw_ok) at=$&tstep
 if swok_at_step < 0.9*vdd_level
   echo "sw_ok low at the step ($&swok_at_step V)"
@@ -66,6 +74,7 @@ if swok_at_step < 0.9*vdd_level
 end
 
 meas tran top_start find v(top) at=$&tstep
+let top_end = -1
 meas tran top_end find v(top) at=$&tmeasure
 let lsb = vdd_level/1024
 let error_lsb = abs(vdd_level - top_end)/lsb
