@@ -14,22 +14,23 @@ Lavis input leakage of the awake macro
 * Supplies
 * ----------------------------------------------------------------------------
 
-Vdd    vdd    0 {vdd}
+* The macro powers up from VDD = 0. With VDD up at the start, the operating
+* point failed at slow once the switch ran as its extracted netlist.
+Vdd    vdd    0 pwl(0 0 100n 0 200n {vdd})
 Vbench vbench 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Logic inputs through kit buffers
 * ----------------------------------------------------------------------------
 
-* The clock stops at 1.2 us, in its low phase and well after ready, so the
-* macro sits in READY with its clock still, as in use. Gating it with ready
-* itself raced the clock edge that raises ready and stopped the transient.
+* The clock runs 23 cycles and stops low at 1.44 us, well after ready, so
+* the macro sits in READY with its clock still, as in use. The source itself
+* counts the cycles. A bench AND gate that stopped the clock before had a
+* stack node held only by leakage, and the time step stalled there.
 Vlow     tie_low  0 0
 Vhigh    tie_high 0 {vdd}
-Vrst     rst_in   0 pwl(0 0 20n 0 21n {vdd})
-Vclk     clk_raw  0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n)
-Vclk_on  clk_on   0 pwl(0 {vdd} 1200n {vdd} 1201n 0)
-Xclkg    clk_in   clk_raw clk_on vbench 0 sg13g2_and2_1
+Vrst     rst_in   0 pwl(0 0 300n 0 301n {vdd})
+Vclk     clk_in   0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n 23)
 Xclk     clk      clk_in  vbench 0 sg13g2_buf_1
 Xrst     rst_n    rst_in  vbench 0 sg13g2_buf_1
 Xpd      pd       tie_low vbench 0 sg13g2_buf_1
@@ -64,6 +65,7 @@ Xconv  ain_load top vdd 0 sample clear_low clear_high lavis_converter
 * Each level is averaged over the last 400 ns of its hold. The current drawn
 * from the source is -i(Vsource).
 .control
+set num_threads=1
 save v(ready) v(pad) i(vsource) i(vload)
 let tend = 3*tlevel
 tran 1n $&tend 0 10n
@@ -74,11 +76,13 @@ if time[last] < 0.999*tend
 end
 
 let half = vdd_level/2
+let ready_first = -1
 meas tran ready_first find v(ready) at=1.5u
 if ready_first < half
   echo "error: the macro was not ready before the first level"
   quit 1
 end
+let ready_low = -1
 meas tran ready_low min v(ready) from=1.5u to=$&tend
 if ready_low < half
   echo "error: ready fell during the measurement"
