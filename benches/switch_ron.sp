@@ -1,6 +1,6 @@
 Lavis isolation switch alone, on-resistance over the input range
 * ============================================================================
-* switch_ron.sp  Switch alone, Ron with the pad swept 0 V to VDD
+* switch_ron.sp  Ron of the switch alone, 0 V to VDD
 * ============================================================================
 
 .param tstep  = 20n
