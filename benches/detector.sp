@@ -14,7 +14,11 @@ Rramp  ramp vdd 1
 * Detector and loads
 * ----------------------------------------------------------------------------
 
-Xdet   vdd 0 trig trig_b lavis_detector
+Xdet   vdd 0 trig trig_b n1 n2 lavis_detector
+
+* String wells to the substrate, as the macro adds them
+Cw1    n1 0 17f
+Cw2    n2 0 17f
 
 * The clamp gate is about 8 pF, so trig drives 73 um x 73 um of MIM.
 Xclamp trig 0 cap_cmim w=73u l=73u

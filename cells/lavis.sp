@@ -11,9 +11,16 @@
 .subckt lavis_analog pad ain vdd vss pd en trig sw_ok well
 Xdiodes   pad vdd vss                         lavis_pad_diodes
 Xclamp    vdd vss trig                        lavis_clamp
-Xdetector vdd vss trig trig_b                 lavis_detector
+Xdetector vdd vss trig trig_b string_n1 string_n2 lavis_detector
 Xgating   vdd vss pd trig_b en en_sw          lavis_gating
 Xswitch   pad ain vdd vss en_sw trig well sw_ok lavis_switch
+
+* Well capacitance of the detector's string, which neither the pMOS model
+* nor the extraction holds. Each drawn well is 9.46 um x 5.10 um (48.3 um2,
+* 29.1 um of edge). The kit's n-well-to-substrate junction (outer diode of
+* its isolbox model) gives 0.070 fF/um2 and 0.47 fF/um at zero bias.
+Cw1 string_n1 vss 17f
+Cw2 string_n2 vss 17f
 .ends lavis_analog
 
 * ----------------------------------------------------------------------------

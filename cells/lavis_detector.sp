@@ -2,7 +2,7 @@
 * lavis_detector.sp  Diode-string supply detector with hysteresis
 * ============================================================================
 
-.subckt lavis_detector vdd vss trig trig_b
+.subckt lavis_detector vdd vss trig trig_b n1 n2
 
 * ----------------------------------------------------------------------------
 * Diode string
@@ -18,8 +18,8 @@ XMs3 sense sense n2  n2  sg13_lv_pmos w=0.5u l=4u  $ equal to XMs1, one row
 XRs  sense tap vss rppd w=0.5u l=97u b=19  $ 1 MOhm, 0.3 to 0.5 uA at trip
 XRh  tap   vss vss rppd w=0.5u l=97u b=1   $ 0.1 MOhm, added while triggered
 
-Cw1 n1 vss 5f  $ n-well to substrate, string well of about 30 um2
-Cw2 n2 vss 5f  $ n-well to substrate, string well of about 30 um2
+* n1 and n2 are ports only for their well capacitance to the substrate,
+* which the macro adds as plain capacitors because LVS cannot match them.
 
 * ----------------------------------------------------------------------------
 * Hysteresis
@@ -31,10 +31,12 @@ XMh  tap trig_b vss vss sg13_lv_nmos w=1u l=0.13u  $ a few kOhm against 0.1 MOhm
 * Inverter chain
 * ----------------------------------------------------------------------------
 
-* The first stage trips at 0.28 V (fast) to 0.51 V (slow). Its pull-up
-* weakens as VDD falls, which adds most of the 0.25 to 0.35 V of hysteresis.
+* The first stage trips low, near 0.3 V (fast) to 0.5 V (slow). Its pull-up
+* weakens as VDD falls, which adds most of the hysteresis.
 XMn1 a sense vss vss sg13_lv_nmos w=0.5u l=2u   $ long, keeps the trip near 0.4 V
-XMp1 a sense vdd vdd sg13_lv_pmos w=0.15u l=10u $ weak, under 1 uA at trip
+* XMp1 is wider than the trip alone needs. At 0.15 um the wire load that the
+* drawn block puts on a and sense took the release at fast under 1.45 V.
+XMp1 a sense vdd vdd sg13_lv_pmos w=0.2u l=10u  $ weak, under 1 uA at trip
 
 * The weak pull-up cannot follow a fast supply ramp, so a capacitor holds
 * the first stage's output at vdd while the supply comes up.
@@ -82,7 +84,11 @@ XMq  trig_b edge vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ ten times XMp3, fire
 XCh  vdd    hold_b cap_cmim w=10u l=10u                  $ 150 fF, 150 ns with XRh2
 XRh2 vdd    hold_b vss rppd w=0.5u l=97u b=19            $ 1 MOhm
 XMe  hold_b edge   vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ empties XCh within the edge pulse
-XMhp hold   hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMhn hold   hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMa  a      hold   vss vss sg13_lv_nmos w=2u l=0.13u ng=1    $ beats XCa while VDD still rises
+XMhp hold   hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ skewed low with XMhn
+XMhn hold   hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* At fast and 85 C, XMe leaves hold_b about 0.1 V under VDD, and with the
+* hold stage balanced and XMa at 2 um their leakage took a to half of VDD
+* below 0.5 V of supply, where trig then passed VDD/2 on the 1 V/us ramp.
+XMa  a      hold   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ beats XCa while VDD still rises
 .ends lavis_detector

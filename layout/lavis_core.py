@@ -330,28 +330,39 @@ def build(name, ports, above, below, order=()):
 # ----------------------------------------------------------------------------
 
 # The string devices sit in wells of their own (bulk on source), in one row
-# of equal units with a shorted dummy unit at each end.
+# of equal units with a shorted dummy unit at each end. XMs3 comes first, so
+# that the sense track ends near the first stage.
 DETECTOR_STRING = [
     ("mos", "XMd1", "pmos", 0.5, 4, 1, "vdd",   "vdd",   "vdd", "vdd"),
-    ("mos", "XMs1", "pmos", 0.5, 4, 1, "n1",    "n1",    "vdd", "vdd"),
-    ("mos", "XMs2", "pmos", 0.5, 4, 1, "n2",    "n2",    "n1",  "n1"),
     ("mos", "XMs3", "pmos", 0.5, 4, 1, "sense", "sense", "n2",  "n2"),
+    ("mos", "XMs2", "pmos", 0.5, 4, 1, "n2",    "n2",    "n1",  "n1"),
+    ("mos", "XMs1", "pmos", 0.5, 4, 1, "n1",    "n1",    "vdd", "vdd"),
     ("mos", "XMd2", "pmos", 0.5, 4, 1, "vdd",   "vdd",   "vdd", "vdd"),
 ]
 
 EQUAL_ROWS = [DETECTOR_STRING]
 
+# Every gate and drain on a but XCa and XMn1 shares the first row with
+# XMp1, which ends it, so that the string row starts just after it.
+DETECTOR_FIRST = [
+    ("mos", "XMp2", "pmos", 1,    0.13, 1, "b",  "a",     "vdd", "vdd"),
+    ("mos", "XMn2", "nmos", 0.5,  0.13, 1, "b",  "a",     "vss", "vss"),
+    ("mos", "XMa",  "nmos", 0.5,  0.13, 1, "a",  "hold",  "vss", "vss"),
+    ("mos", "XMp1", "pmos", 0.2,  10,   1, "a",  "sense", "vdd", "vdd"),
+]
+
 DETECTOR_PMOS = [
-    ("mos", "XMp1", "pmos", 0.15, 10,   1,  "a",      "sense",  "vdd", "vdd"),
-    ("mos", "XMp2", "pmos", 1,    0.13, 1,  "b",      "a",      "vdd", "vdd"),
     ("mos", "XMp3", "pmos", 4,    0.13, 1,  "trig_b", "b",      "vdd", "vdd"),
     ("mos", "XMp4", "pmos", 400,  0.13, 40, "trig",   "trig_b", "vdd", "vdd"),
+    ("mos", "XMhp", "pmos", 0.3,  0.13, 1,  "hold",   "hold_b", "vdd", "vdd"),
 ]
 
 DETECTOR_NMOS = [
     ("capacitor", "XCa", 4,  4,  "a",   "vdd"),
     ("mos", "XMn1", "nmos", 0.5, 2,    1, "a",      "sense",  "vss", "vss"),
-    ("mos", "XMn2", "nmos", 0.5, 0.13, 1, "b",      "a",      "vss", "vss"),
+    ("mos", "XMhn", "nmos", 1,   0.13, 1, "hold",   "hold_b", "vss", "vss"),
+    ("mos", "XMe",  "nmos", 4,   0.13, 1, "hold_b", "edge",   "vss", "vss"),
+    ("capacitor", "XCh", 10, 10, "vdd", "hold_b"),
     ("mos", "XMh",  "nmos", 1,   0.13, 1, "tap",    "trig_b", "vss", "vss"),
     ("mos", "XMn3", "nmos", 12,  0.13, 2, "trig_b", "b",      "vss", "vss"),
     ("mos", "XMn4", "nmos", 1,   0.13, 1, "trig",   "trig_b", "vss", "vss"),
@@ -360,9 +371,10 @@ DETECTOR_NMOS = [
 ]
 
 DETECTOR_RESISTORS = [
-    ("resistor", "XRs", 0.5, 97, 19, ("sense", "tap")),
-    ("resistor", "XRh", 0.5, 97, 1,  ("tap", "vss")),
-    ("resistor", "XRy", 0.5, 35, 0,  ("edge", "vss")),
+    ("resistor", "XRs",  0.5, 97, 19, ("sense", "tap")),
+    ("resistor", "XRh",  0.5, 97, 1,  ("tap", "vss")),
+    ("resistor", "XRh2", 0.5, 97, 19, ("vdd", "hold_b")),
+    ("resistor", "XRy",  0.5, 35, 0,  ("edge", "vss")),
 ]
 
 # ----------------------------------------------------------------------------
@@ -466,13 +478,14 @@ SWITCH_CAPACITORS = [
 # Channel tracks from the bottom up. sense carries 1 MOhm and a has a pull-up
 # under 1 uA, and a track of one beside the other coupled enough to move the
 # release by 0.1 V, so each lies beside a supply or a node that follows it.
-# Wire capacitance on a delays the release as well, so the first stage and
-# XCa sit at the near ends of their rows.
-DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "b", "trig_b", "trig"]
+# Wire capacitance on both delays the release as well, so their devices sit
+# at the near ends of their rows, and the hold nets lie far from sense.
+DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "hold_b", "hold", "b", "trig_b", "trig"]
 
 BLOCKS = {
-    "lavis_detector": (["vdd", "vss", "trig", "trig_b"],
-                       [DETECTOR_PMOS, DETECTOR_STRING], [DETECTOR_NMOS, DETECTOR_RESISTORS], DETECTOR_TRACKS),
+    "lavis_detector": (["vdd", "vss", "trig", "trig_b", "n1", "n2"],
+                       [DETECTOR_FIRST, DETECTOR_STRING, DETECTOR_PMOS], [DETECTOR_NMOS, DETECTOR_RESISTORS],
+                       DETECTOR_TRACKS),
     "lavis_gating":   (["vdd", "vss", "pd", "trig_b", "en", "en_sw"],
                        [GATING_PMOS], [GATING_NMOS]),
     "lavis_switch":   (["pad", "ain", "vdd", "vss", "en_sw", "trig", "well", "sw_ok"],
