@@ -31,12 +31,12 @@ XMh  tap trig_b vss vss sg13_lv_nmos w=1u l=0.13u  $ a few kOhm against 0.1 MOhm
 * Inverter chain
 * ----------------------------------------------------------------------------
 
-* The first stage trips low, near 0.3 V (fast) to 0.5 V (slow). Its pull-up
-* weakens as VDD falls, which adds most of the hysteresis.
+* At the trigger the first stage trips at 0.33 V (fast) to 0.55 V (slow).
+* Its pull-up weakens as VDD falls, which adds most of the hysteresis. XMp1
+* is widened to 0.2 um, because at 0.15 um the wire load of the drawn block
+* on a and sense took the release at fast under 1.45 V.
 XMn1 a sense vss vss sg13_lv_nmos w=0.5u l=2u   $ long, keeps the trip near 0.4 V
-* XMp1 is wider than the trip alone needs. At 0.15 um the wire load that the
-* drawn block puts on a and sense took the release at fast under 1.45 V.
-XMp1 a sense vdd vdd sg13_lv_pmos w=0.2u l=10u  $ weak, under 1 uA at trip
+XMp1 a sense vdd vdd sg13_lv_pmos w=0.2u l=10u  $ weak, so that the trip sits low
 
 * The weak pull-up cannot follow a fast supply ramp, so a capacitor holds
 * the first stage's output at vdd while the supply comes up.
