@@ -87,8 +87,9 @@ XMe  hold_b edge   vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ empties XCh within
 XMhp hold   hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ skewed low with XMhn
 XMhn hold   hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* At fast and 85 C, XMe leaves hold_b about 0.1 V under VDD, and with the
-* hold stage balanced and XMa at 2 um their leakage took a to half of VDD
-* below 0.5 V of supply, where trig then passed VDD/2 on the 1 V/us ramp.
+* At fast and 85 C, XMe leaks enough to hold hold_b about 0.1 V under VDD.
+* The hold stage is skewed low and XMa kept narrow, so that their leakage
+* cannot pull a to half of VDD below 0.5 V of supply, where trig would pass
+* VDD/2 on a slow ramp.
 XMa  a      hold   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ beats XCa while VDD still rises
 .ends lavis_detector
