@@ -35,7 +35,7 @@ foreach slot 1 2
     end
 
     * Case set-up
-    let tz = 1u
+    let tz = 1.5u
     if mode = 1
       alterparam powered = 1
       alterparam pd_high = 0

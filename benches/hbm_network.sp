@@ -17,7 +17,7 @@
 .param pd_high = 0
 .param clocked = 1
 .param lhbm    = 7.5u
-.param tzap    = 1u
+.param tzap    = 1.5u
 .csparam tzap  = {tzap}
 
 * ----------------------------------------------------------------------------
@@ -30,11 +30,14 @@
 * macro, that falls to zero in 1 ns. A hard switch in series with a
 * resistor left a node without capacitance, and a 0.1 ohm switch alone
 * stalled the time step on a clock edge during the wake-up.
-Vsup     sup     0 {powered*vdd}
+* Every supply ramps up from 0 V in 100 ns. With the drawn switch, whose
+* pass devices extract as 100 separate fingers, the operating point of the
+* powered macro failed at slow.
+Vsup     sup     0 pwl(0 0 100n {powered*vdd})
 Bsup     sup     vdd i = v(sup_on)*v(sup, vdd)
 Rsup_off sup     vdd 1e9
 Vsup_on  sup_on  0 pwl(0 {powered} {tzap-50n} {powered} {tzap-49n} 0)
-Vbench   vbench  0 {vdd}
+Vbench   vbench  0 pwl(0 0 100n {vdd})
 
 * ----------------------------------------------------------------------------
 * Logic inputs through kit buffers
@@ -47,10 +50,10 @@ Vbench   vbench  0 {vdd}
 * corners cuts the time step back to picoseconds even while the gate holds
 * clk low, which took two thirds of the time points of the 5 us after a zap.
 Vlow     tie_low  0 0
-Vrst     rst_in   0 pwl(0 0 20n 0 21n {powered*vdd})
+Vrst     rst_in   0 pwl(0 0 200n 0 201n {powered*vdd})
 Vpd      pd_in    0 {pd_high*vdd}
 Vclk     clk_raw  0 pulse(0 {vdd} 31.25n 1n 1n 30.25n 62.5n {1 + clocked*floor(tzap/62.5n)})
-Vclk_on  clk_on   0 pwl(0 0 50n 0 51n {clocked*vdd} {tzap-100n} {clocked*vdd} {tzap-99n} 0)
+Vclk_on  clk_on   0 pwl(0 0 250n 0 251n {clocked*vdd} {tzap-100n} {clocked*vdd} {tzap-99n} 0)
 Xready_b ready_b  ready vbench 0 sg13g2_inv_1
 Xclkg    clk_in   clk_raw clk_on ready_b vbench 0 sg13g2_and3_1
 Xclk     clk      clk_in  vbench 0 sg13g2_buf_1
@@ -70,17 +73,19 @@ Xclrhi   clear_high tie_low vbench 0 sg13g2_buf_1
 * The 100 pF charged to the zap voltage is replaced by its equivalent, an
 * uncharged 100 pF in series with a step of the zap voltage. It passes the
 * same current into the pad. The case without the standard's 7.5 uH keeps
-* 1 pH, and the step takes 10 ps.
-Vzap     charge   0 pwl(0 0 {tzap} 0 {tzap+10p} {vzap})
+* 1 pH, and the step takes 10 ps. The step sits on the pad's own level, which
+* it follows through the power-up, so the 100 pF holds no charge before the
+* zap and the pad needs no time to settle.
+Vzap     charge   0 pwl(0 0 100n {powered*vdd} {tzap} {powered*vdd} {tzap+10p} {powered*vdd+vzap})
 Chbm     charge   zap 100p
 Lhbm     zap      zap_l {lhbm}
 Rhbm     zap_l    pad 1.5k
 
 * The pad sits at VDD before a powered zap, the highest level that ain can
-* start from, and at 0 V before an unpowered one. 1 MOhm defines the pad's
-* operating point and carries 5 uA at the 5 V peak, nothing against the
-* 1.33 A of the zap.
-Vpre     pre      0 {powered*vdd}
+* start from, and at 0 V before an unpowered one. 1 MOhm holds the pad's
+* level and carries 5 uA at the 5 V peak, nothing against the 1.33 A of
+* the zap.
+Vpre     pre      0 pwl(0 0 100n {powered*vdd})
 Rpre     pre      pad 1meg
 
 * ----------------------------------------------------------------------------
