@@ -14,22 +14,30 @@ Vbench vbench 0 {vdd}
 * Inputs through kit buffers
 * ----------------------------------------------------------------------------
 
-* en stays high. trig_b falls at 20 ns, pd rises at 60 ns, each for 20 ns.
+* en stays high and the clock low. trig_b falls at 20 ns, pd rises at
+* 60 ns, each for 20 ns.
 Ven    en_in    0 {vdd}
+Vclk   clk_in   0 0
+Vready ready_in 0 0
 Vtrig  trig_in  0 pwl(0 {vdd} 20n {vdd} 21n 0 40n 0 41n {vdd})
 Vpd    pd_in    0 pwl(0 0 60n 0 61n {vdd} 80n {vdd} 81n 0)
 Xen    en     en_in   vbench 0 sg13g2_buf_1
 Xtrig  trig_b trig_in vbench 0 sg13g2_buf_1
 Xpd    pd     pd_in   vbench 0 sg13g2_buf_1
+Xclk   clk    clk_in  vbench 0 sg13g2_buf_1
+Xready seq_ready ready_in vbench 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Gating and load
 * ----------------------------------------------------------------------------
 
-Xgate  vdd 0 pd trig_b en en_sw lavis_gating
+Xgate  vdd 0 pd trig_b clk en seq_ready en_sw ready seq_clk seq_pd vseq lavis_gating
 
-* en_sw drives the switch's enable inverter.
-Xload  en_b en_sw vdd 0 sg13g2_inv_1
+* en_sw drives the switch's enable inverter, and the sequencer's inputs are
+* kit gates on the switched rail.
+Xload  en_b    en_sw   vdd  0 sg13g2_inv_1
+Xclkl  clk_b   seq_clk vseq 0 sg13g2_inv_1
+Xpdl   pd_b    seq_pd  vseq 0 sg13g2_inv_1
 
 * ----------------------------------------------------------------------------
 * Measurement

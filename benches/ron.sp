@@ -27,7 +27,7 @@ Vbench vbench 0 {vdd}
 * Macro and converter load
 * ----------------------------------------------------------------------------
 
-Xmacro     pad ain vdd 0 pd en trig sw_ok well lavis_analog
+Xmacro     pad ain vdd 0 pd en trig sw_ok well 0 0 ready seq_clk seq_pd vseq lavis_analog
 Xconverter ain top vdd 0 sample clear_low clear_high lavis_converter
 
 * ----------------------------------------------------------------------------

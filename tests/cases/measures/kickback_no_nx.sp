@@ -2,7 +2,7 @@
 * kickback_no_nx.sp  Switch without the pad-above-vdd sense node
 * ============================================================================
 
-.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well
+.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well clk seq_ready ready seq_clk seq_pd vseq
 Xswitch well vss lavis_stub_switch
 Rswitch pad   ain 500
 Rok     sw_ok vdd 1

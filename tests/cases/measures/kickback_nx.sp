@@ -2,7 +2,7 @@
 * kickback_nx.sp  Well 0.25 V above vdd, gp at well + 0.1 V, nx at well + 0.3 V
 * ============================================================================
 
-.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well
+.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well clk seq_ready ready seq_clk seq_pd vseq
 Xswitch well vss lavis_stub_switch
 Rswitch pad   ain 500
 Rok     sw_ok vdd 1

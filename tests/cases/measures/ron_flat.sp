@@ -2,7 +2,7 @@
 * ron_flat.sp  Ideal 500 ohm switch for the ron bench
 * ============================================================================
 
-.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well
+.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well clk seq_ready ready seq_clk seq_pd vseq
 Rswitch pad   ain 500
 Rok     sw_ok vdd 1
 Cain    ain   vss 0.1p

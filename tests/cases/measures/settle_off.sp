@@ -2,7 +2,7 @@
 * settle_off.sp  Switch whose finished flag never rises
 * ============================================================================
 
-.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well
+.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well clk seq_ready ready seq_clk seq_pd vseq
 Rswitch pad   ain 3.7k
 Rok     sw_ok vss 1
 .ends lavis_analog

@@ -2,7 +2,7 @@
 * settle_rc.sp  3.7 kOhm switch into 4 pF, tau of 18.8 ns with the source
 * ============================================================================
 
-.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well
+.subckt lavis_analog pad ain vdd vss pd en trig sw_ok well clk seq_ready ready seq_clk seq_pd vseq
 Rswitch pad   ain 3.7k
 Rok     sw_ok vdd 1
 .ends lavis_analog
