@@ -25,11 +25,11 @@ Lavis wake-up after short pd and trig pulses
 .csparam tend1 = {tend1}
 .csparam tstop = {tstop}
 
-* At fast the transient stops with 'timestep too small' at the start of the
-* 150 ns pd pulse, reported at the internal node of the clk buffer. More
-* iterations a time point, with a tighter charge tolerance, get past it at
-* about twice the CPU time.
-.option itl4=100 chgtol=1e-16
+* The sequencer's clock edges on its switched rail need a charge tolerance
+* below the few femtocoulombs of a cell node. At the default, steps across
+* an edge grew until the device models returned no value and the transient
+* stopped with 'timestep too small', whichever node it then named.
+.option chgtol=1e-16
 
 * ----------------------------------------------------------------------------
 * Supplies

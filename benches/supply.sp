@@ -9,6 +9,10 @@ Lavis supply current, power-down and active, clk running
 .param tperiod = 62.5n
 .param tpd_low = {64*tperiod + 2n}
 
+* The sequencer's clock edges on its switched rail need a charge tolerance
+* below the few femtocoulombs of a cell node, as in the wake bench.
+.option chgtol=1e-16
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -53,7 +57,7 @@ Xconv  ain top vconv 0 sample clear_low clear_high lavis_converter
 
 * Power-down window 2 us to pd release, active window from 2 us after it.
 .control
-save i(Vdd) v(ready)
+save i(Vdd) v(ready) v(x1.vseq) v(vbench)
 tran 1n 8u
 let tend = time[length(time) - 1]
 if tend < 7.999u
@@ -63,6 +67,13 @@ end
 meas tran ipd    avg i(Vdd) from=2u to=4u
 meas tran tready when v(ready)=0.6 rise=1
 meas tran iact   avg i(Vdd) from=6u to=8u
+meas tran vseq_pd  avg v(x1.vseq) from=2u to=4u
+meas tran vseq_act avg v(x1.vseq) from=6u to=8u
+echo "sequencer rail: $&vseq_pd V in power-down, $&vseq_act V active"
+if vseq_pd > 0.1*v(vbench)[0] or vseq_act < 0.9*v(vbench)[0]
+  echo "error: the sequencer's rail was not cut in power-down or not up when active"
+  quit 1
+end
 if tready > 6u
   echo "error: ready rose after the active window opened"
   quit 1

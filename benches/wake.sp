@@ -18,6 +18,12 @@ Lavis wake-up from power-down at the worst clock phase
 .csparam trelease = {trelease}
 .csparam tstop    = {tstop}
 
+* The sequencer's clock edges on its switched rail need a charge tolerance
+* below the few femtocoulombs of a cell node. At the default, steps across
+* an edge grew until the device models returned no value and the transient
+* stopped with 'timestep too small'.
+.option chgtol=1e-16
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -76,6 +82,7 @@ Vtest_f ain_f pad_f 1m
 .control
 save i(vtest_f) v(pd) v(ready) v(x1.trig) v(x1.xanalog.en_sw) v(vbench)
 + v(x1.xanalog.xswitch.gn) v(x1.xanalog.xswitch.gp) v(x1.well)
++ v(x1.vseq) v(x1.en) v(x1.seq_ready) v(x1.seq_pd)
 tran 2n $&tstop
 let tend = time[length(time) - 1]
 if tend < tstop - 1n
@@ -89,7 +96,8 @@ let supply = v(vbench)[0]
 meas tran pre_ready   find v(ready)     at=$&trelease
 meas tran pre_trig    find v(x1.trig)   at=$&trelease
 meas tran pre_en_sw   find v(x1.xanalog.en_sw)  at=$&trelease
-echo "before release: ready $&pre_ready V, trig $&pre_trig V, en_sw $&pre_en_sw V"
+meas tran pre_vseq    find v(x1.vseq)   at=$&trelease
+echo "before release: ready $&pre_ready V, trig $&pre_trig V, en_sw $&pre_en_sw V, vseq $&pre_vseq V"
 if pre_ready > 0.1*supply
   echo "error: ready was high in power-down"
   quit 1
@@ -100,6 +108,10 @@ if pre_trig > 0.1*supply
 end
 if pre_en_sw > 0.1*supply
   echo "error: the switch was enabled in power-down"
+  quit 1
+end
+if pre_vseq > 0.1*supply
+  echo "error: the header left the sequencer's rail up in power-down"
   quit 1
 end
 
@@ -121,6 +133,42 @@ if trig_max > 0.1*supply
   quit 1
 end
 
+* Header turn-on, then the clear's release. Neither en_sw nor ready may
+* move before the release, and the sequencer's own en must already be
+* cleared when it comes.
+let trail = -1
+let thold = -1
+let level = 0.9*supply
+meas tran trail when v(x1.vseq)=$&level rise=1 from=$&start
+meas tran thold when v(x1.seq_pd)=$&half fall=1 from=$&start
+if trail <= start or thold <= start
+  echo "error: the sequencer's rail or its clear release was not found"
+  quit 1
+end
+meas tran early_en_sw max v(x1.xanalog.en_sw) from=$&start to=$&thold
+meas tran early_ready max v(ready) from=$&start to=$&thold
+meas tran en_at_hold find v(x1.en) at=$&thold
+let above = (v(ready) gt half) * (time gt start)
+let count = length(above)
+let rises = mean((above[1,count-1] - above[0,count-2]) gt 0.5)*(count-1)
+echo "release: rail at 0.9 VDD after $&trail s, clear released at $&thold s, en $&en_at_hold V"
+if early_en_sw > 0.1*supply or early_ready > 0.1*supply
+  echo "error: en_sw or ready rose before the clear was released"
+  quit 1
+end
+if en_at_hold > 0.1*supply
+  echo "error: the sequencer's en was not cleared when its clear released"
+  quit 1
+end
+if rises > 1.5
+  echo "error: ready rose $&rises times after the release"
+  quit 1
+end
+let header_on_ns = (trail - start)*1e9
+let clear_release_ns = (thold - start)*1e9
+set header_value = $&header_on_ns
+set clear_value = $&clear_release_ns
+
 meas tran gn_at   find v(x1.xanalog.xswitch.gn) at=$&tready
 meas tran gp_at   find v(x1.xanalog.xswitch.gp) at=$&tready
 meas tran well_at find v(x1.well)       at=$&tready
@@ -135,6 +183,8 @@ let ron = 1m/abs(i(vtest_f))
 let ron_dc = vecmax(ron)
 
 echo "ready_ns = $ready_value"
+echo "header_on_ns = $header_value"
+echo "clear_release_ns = $clear_value"
 echo "ron_at_ready_ohm = $&ron_dc"
 .endc
 
