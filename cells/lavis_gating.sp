@@ -81,9 +81,9 @@ XMcin  seq_clk clk_n    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 * en_n = not (en and trig_b and hold_n)
 * ----------------------------------------------------------------------------
 
-XMap1  en_n    en       vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMap2  en_n    trig_b   vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMap3  en_n    hold_n   vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMap1  en_n    en       vdd     vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1
+XMap2  en_n    trig_b   vdd     vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ trig_b to en_sw in 1 ns at slow, wiring included
+XMap3  en_n    hold_n   vdd     vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1
 XMan1  en_n    en       mid_a   vss  sg13_lv_nmos w=0.45u l=0.13u ng=1  $ series triple, tripled
 XMan2  mid_a   trig_b   mid_b   vss  sg13_lv_nmos w=0.45u l=0.13u ng=1
 XMan3  mid_b   hold_n   vss     vss  sg13_lv_nmos w=0.45u l=0.13u ng=1
@@ -95,7 +95,7 @@ XMan3  mid_b   hold_n   vss     vss  sg13_lv_nmos w=0.45u l=0.13u ng=1
 XMop1  mid_o   pd       vdd     vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ series pair, doubled
 XMop2  en_sw   en_n     mid_o   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
 XMon1  en_sw   pd       vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ pd pulls en_sw low directly
-XMon2  en_sw   en_n     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMon2  en_sw   en_n     vss     vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * ready = seq_ready and hold_n and not pd

@@ -186,9 +186,9 @@ class Block:
         # Tie ring and well
         bound = cell.dbbox()
         inner = (bound.left - RING_MARGIN, bound.bottom - RING_MARGIN, bound.right + RING_MARGIN, bound.top + RING_MARGIN)
-        outer = self.ring(cell, *inner, substrate=(kind == "nmos"))
+        outer = self.ring(cell, *inner, substrate=kind.startswith("nmos"))
         terminals.append((bulk, outer[0] + TIE_WIDTH / 2, outer[3] - TIE_WIDTH / 2))
-        if kind == "pmos":
+        if kind.startswith("pmos"):
             self.box(cell, NWELL, outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
         elif bulk != "vss":
             raise ValueError(f"{name}: an nMOS bulk must be the substrate")
@@ -369,18 +369,60 @@ DETECTOR_RESISTORS = [
 # Gating
 # ----------------------------------------------------------------------------
 
+# The header sits in a row of its own, and the decoupling MIM, the largest
+# item, at the far end of the capacitor row.
+GATING_HEADER = [
+    ("mos", "XMhd",  "pmosHV", 20,  0.45, 4, "vseq",     "gate_h",    "vdd",     "vdd"),
+]
+
 GATING_PMOS = [
-    ("mos", "XMap1", "pmos", 0.3, 0.13, 1, "en_n",  "en",     "vdd",   "vdd"),
-    ("mos", "XMap2", "pmos", 0.3, 0.13, 1, "en_n",  "trig_b", "vdd",   "vdd"),
-    ("mos", "XMop1", "pmos", 0.6, 0.13, 1, "mid_o", "pd",     "vdd",   "vdd"),
-    ("mos", "XMop2", "pmos", 0.6, 0.13, 1, "en_sw", "en_n",   "mid_o", "vdd"),
+    ("mos", "XMgp1", "pmos", 0.6, 0.13, 1, "pd_b",     "pd",        "vdd",     "vdd"),
+    ("mos", "XMgp2", "pmos", 1.2, 0.13, 1, "gate_h",   "pd_b",      "vdd",     "vdd"),
+    ("mos", "XMsp1", "pmos", 0.3, 0.13, 1, "rail_low", "pd_b",      "vdd",     "vdd"),
+    ("mos", "XMsp2", "pmos", 1,   0.13, 1, "rail_low", "vseq",      "vdd",     "vdd"),
+    ("mos", "XMhp1", "pmos", 0.6, 0.13, 1, "hold_m",   "pd",        "vdd",     "vdd"),
+    ("mos", "XMhp2", "pmos", 0.6, 0.13, 1, "hold_n",   "rail_low",  "hold_m",  "vdd"),
+    ("mos", "XMip",  "pmos", 0.6, 0.13, 1, "seq_pd",   "hold_n",    "vseq",    "vseq"),
+    ("mos", "XMcp1", "pmos", 0.3, 0.13, 1, "clk_n",    "clk",       "vdd",     "vdd"),
+    ("mos", "XMcp2", "pmos", 0.3, 0.13, 1, "clk_n",    "hold_n",    "vdd",     "vdd"),
+    ("mos", "XMcip", "pmos", 0.6, 0.13, 1, "seq_clk",  "clk_n",     "vseq",    "vseq"),
+    ("mos", "XMap1", "pmos", 1.2, 0.13, 1, "en_n",     "en",        "vdd",     "vdd"),
+    ("mos", "XMap2", "pmos", 1.2, 0.13, 1, "en_n",     "trig_b",    "vdd",     "vdd"),
+    ("mos", "XMap3", "pmos", 1.2, 0.13, 1, "en_n",     "hold_n",    "vdd",     "vdd"),
+    ("mos", "XMop1", "pmos", 0.6, 0.13, 1, "mid_o",    "pd",        "vdd",     "vdd"),
+    ("mos", "XMop2", "pmos", 0.6, 0.13, 1, "en_sw",    "en_n",      "mid_o",   "vdd"),
+    ("mos", "XMrp1", "pmos", 0.3, 0.13, 1, "ready_n",  "seq_ready", "vdd",     "vdd"),
+    ("mos", "XMrp2", "pmos", 0.3, 0.13, 1, "ready_n",  "hold_n",    "vdd",     "vdd"),
+    ("mos", "XMrp3", "pmos", 0.3, 0.13, 1, "ready_n",  "pd_b",      "vdd",     "vdd"),
+    ("mos", "XMqp",  "pmos", 0.6, 0.13, 1, "ready",    "ready_n",   "vdd",     "vdd"),
 ]
 
 GATING_NMOS = [
-    ("mos", "XMan1", "nmos", 0.3, 0.13, 1, "en_n",  "en",     "mid_a", "vss"),
-    ("mos", "XMan2", "nmos", 0.3, 0.13, 1, "mid_a", "trig_b", "vss",   "vss"),
-    ("mos", "XMon1", "nmos", 0.3, 0.13, 1, "en_sw", "pd",     "vss",   "vss"),
-    ("mos", "XMon2", "nmos", 0.3, 0.13, 1, "en_sw", "en_n",   "vss",   "vss"),
+    ("mos", "XMdis", "nmos", 1,    0.13, 1, "vseq",     "gate_h",    "vss",     "vss"),
+    ("mos", "XMgn1", "nmos", 0.3,  0.13, 1, "pd_b",     "pd",        "vss",     "vss"),
+    ("mos", "XMgn2", "nmos", 0.6,  0.13, 1, "gate_h",   "pd_b",      "vss",     "vss"),
+    ("mos", "XMsn1", "nmos", 0.15, 4,    1, "rail_low", "vseq",      "sense_m", "vss"),
+    ("mos", "XMsn2", "nmos", 0.3,  0.13, 1, "sense_m",  "pd_b",      "vss",     "vss"),
+    ("mos", "XMhn1", "nmos", 0.3,  0.13, 1, "hold_n",   "pd",        "vss",     "vss"),
+    ("mos", "XMhn2", "nmos", 0.3,  0.13, 1, "hold_n",   "rail_low",  "vss",     "vss"),
+    ("mos", "XMin",  "nmos", 0.3,  0.13, 1, "seq_pd",   "hold_n",    "vss",     "vss"),
+    ("mos", "XMcn1", "nmos", 0.3,  0.13, 1, "clk_n",    "clk",       "clk_m",   "vss"),
+    ("mos", "XMcn2", "nmos", 0.3,  0.13, 1, "clk_m",    "hold_n",    "vss",     "vss"),
+    ("mos", "XMcin", "nmos", 0.3,  0.13, 1, "seq_clk",  "clk_n",     "vss",     "vss"),
+    ("mos", "XMan1", "nmos", 0.45, 0.13, 1, "en_n",     "en",        "mid_a",   "vss"),
+    ("mos", "XMan2", "nmos", 0.45, 0.13, 1, "mid_a",    "trig_b",    "mid_b",   "vss"),
+    ("mos", "XMan3", "nmos", 0.45, 0.13, 1, "mid_b",    "hold_n",    "vss",     "vss"),
+    ("mos", "XMon1", "nmos", 0.3,  0.13, 1, "en_sw",    "pd",        "vss",     "vss"),
+    ("mos", "XMon2", "nmos", 0.6,  0.13, 1, "en_sw",    "en_n",      "vss",     "vss"),
+    ("mos", "XMrn1", "nmos", 0.45, 0.13, 1, "ready_n",  "seq_ready", "mid_r",   "vss"),
+    ("mos", "XMrn2", "nmos", 0.45, 0.13, 1, "mid_r",    "hold_n",    "mid_s",   "vss"),
+    ("mos", "XMrn3", "nmos", 0.45, 0.13, 1, "mid_s",    "pd_b",      "vss",     "vss"),
+    ("mos", "XMqn",  "nmos", 0.3,  0.13, 1, "ready",    "ready_n",   "vss",     "vss"),
+]
+
+GATING_CAPACITORS = [
+    ("capacitor", "XCsn",  4,  4,  "rail_low", "vss"),
+    ("capacitor", "XCseq", 52, 52, "vseq",     "vss"),
 ]
 
 # ----------------------------------------------------------------------------
@@ -473,8 +515,9 @@ DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "b", "
 BLOCKS = {
     "lavis_detector": (["vdd", "vss", "trig", "trig_b"],
                        [DETECTOR_PMOS, DETECTOR_STRING], [DETECTOR_NMOS, DETECTOR_RESISTORS], DETECTOR_TRACKS),
-    "lavis_gating":   (["vdd", "vss", "pd", "trig_b", "en", "en_sw"],
-                       [GATING_PMOS], [GATING_NMOS]),
+    "lavis_gating":   (["vdd", "vss", "pd", "trig_b", "clk", "en", "seq_ready",
+                        "en_sw", "ready", "seq_clk", "seq_pd", "vseq"],
+                       [GATING_PMOS, GATING_HEADER], [GATING_NMOS, GATING_CAPACITORS]),
     "lavis_switch":   (["pad", "ain", "vdd", "vss", "en_sw", "trig", "well", "sw_ok"],
                        [SWITCH_PMOS, SWITCH_WELL], [SWITCH_NMOS, SWITCH_CAPACITORS]),
 }
