@@ -65,15 +65,19 @@ XMip   seq_pd  hold_n   vseq    vseq sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ on vse
 XMin   seq_pd  hold_n   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
-* seq_clk = clk and hold_n
+* seq_clk = clk and hold_n and ready_n
 * ----------------------------------------------------------------------------
 
-* clk sits at the top of the stack, so with hold_n low the clock moves no
-* charge beyond the gate it drives.
+* The clock stops here in READY as well as in power-down, since clk_n and
+* seq_clk carry the block's longest tracks. Left running in READY they took
+* 1.6 uA at 16 MHz in the drawn block. clk sits at the top of the stack, so
+* with the gate closed the clock moves no charge beyond the gate it drives.
 XMcp1  clk_n   clk      vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
 XMcp2  clk_n   hold_n   vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMcn1  clk_n   clk      clk_m   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMcn2  clk_m   hold_n   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMcp3  clk_n   ready_n  vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMcn1  clk_n   clk      clk_m   vss  sg13_lv_nmos w=0.45u l=0.13u ng=1  $ series triple, tripled
+XMcn2  clk_m   hold_n   clk_l   vss  sg13_lv_nmos w=0.45u l=0.13u ng=1
+XMcn3  clk_l   ready_n  vss     vss  sg13_lv_nmos w=0.45u l=0.13u ng=1
 XMcip  seq_clk clk_n    vseq    vseq sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ on vseq, with the sequencer
 XMcin  seq_clk clk_n    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
