@@ -17,11 +17,15 @@ Lavis supply current, power-down and active, clk running
 * Supplies
 * ----------------------------------------------------------------------------
 
+* Every supply ramps up from 0 V in 50 ns. The drawn switch extracts its
+* pass devices as 100 separate fingers, and the powered macro then has no
+* operating point at slow.
+
 * The macro's own vdd pin is measured. The converter and the bench drivers
 * have supplies of their own, so their currents stay out of the figure.
-Vdd    vdd    0 {vdd}
-Vconv  vconv  0 {vdd}
-Vbench vbench 0 {vdd}
+Vdd    vdd    0 pwl(0 0 50n {vdd})
+Vconv  vconv  0 pwl(0 0 50n {vdd})
+Vbench vbench 0 pwl(0 0 50n {vdd})
 
 * ----------------------------------------------------------------------------
 * Logic inputs through kit buffers
@@ -29,7 +33,7 @@ Vbench vbench 0 {vdd}
 
 Vclk   clk_in   0 pulse(0 {vdd} 0 1n 1n {tperiod/2-1n} {tperiod})
 Vrst   rst_in   0 pwl(0 0 100n 0 101n {vdd})
-Vpd    pd_in    0 pwl(0 {vdd} {tpd_low} {vdd} {tpd_low+1n} 0)
+Vpd    pd_in    0 pwl(0 0 50n {vdd} {tpd_low} {vdd} {tpd_low+1n} 0)
 Xclk   clk   clk_in vbench 0 sg13g2_buf_1
 Xrst   rst_n rst_in vbench 0 sg13g2_buf_1
 Xpd    pd    pd_in  vbench 0 sg13g2_buf_1
@@ -45,7 +49,7 @@ Xclrhi  clear_high tie_low vconv 0 sg13g2_buf_1
 * Source and macro
 * ----------------------------------------------------------------------------
 
-Vsrc   src 0 {vdd/2}
+Vsrc   src 0 pwl(0 0 50n {vdd/2})
 Rsrc   src pad 1k
 
 X1     pad ain vdd 0 pd clk rst_n ready lavis
@@ -70,7 +74,7 @@ meas tran iact   avg i(Vdd) from=6u to=8u
 meas tran vseq_pd  avg v(x1.vseq) from=2u to=4u
 meas tran vseq_act avg v(x1.vseq) from=6u to=8u
 echo "sequencer rail: $&vseq_pd V in power-down, $&vseq_act V active"
-if vseq_pd > 0.1*v(vbench)[0] or vseq_act < 0.9*v(vbench)[0]
+if vseq_pd > 0.1*v(vbench)[length(time) - 1] or vseq_act < 0.9*v(vbench)[length(time) - 1]
   echo "error: the sequencer's rail was not cut in power-down or not up when active"
   quit 1
 end

@@ -28,9 +28,12 @@ Lavis wake-up from power-down at the worst clock phase
 * Supplies
 * ----------------------------------------------------------------------------
 
-Vdd    vdd    0 {vdd}
-Vbench vbench 0 {vdd}
-Vcopy  vcopy  0 {vdd}
+* Every supply ramps up from 0 V in 50 ns. The drawn switch extracts its
+* pass devices as 100 separate fingers, and the powered macro then has no
+* operating point at slow.
+Vdd    vdd    0 pwl(0 0 50n {vdd})
+Vbench vbench 0 pwl(0 0 50n {vdd})
+Vcopy  vcopy  0 pwl(0 0 50n {vdd})
 
 * ----------------------------------------------------------------------------
 * Logic inputs through kit buffers
@@ -38,7 +41,7 @@ Vcopy  vcopy  0 {vdd}
 
 Vclk   clk_in 0 pulse(0 {vdd} 0 1n 1n {tperiod/2-1n} {tperiod})
 Vrst   rst_in 0 pwl(0 0 100n 0 101n {vdd})
-Vpd    pd_in  0 pwl(0 {vdd} {trelease} {vdd} {trelease+1n} 0)
+Vpd    pd_in  0 pwl(0 0 50n {vdd} {trelease} {vdd} {trelease+1n} 0)
 Xclk   clk   clk_in vbench 0 sg13g2_buf_1
 Xrst   rst_n rst_in vbench 0 sg13g2_buf_1
 Xpd    pd    pd_in  vbench 0 sg13g2_buf_1
@@ -53,7 +56,7 @@ Xclrhi  clear_high tie_low vbench 0 sg13g2_buf_1
 * Source, macro and converter
 * ----------------------------------------------------------------------------
 
-Vsrc   src 0 {0.57*vdd}
+Vsrc   src 0 pwl(0 0 50n {0.57*vdd})
 Rsrc   src pad 1k
 
 X1     pad ain vdd 0 pd clk rst_n ready lavis
@@ -89,8 +92,8 @@ if tend < tstop - 1n
   echo "error: the transient stopped at $&tend s"
   quit 1
 end
-let half = v(vbench)[0]/2
-let supply = v(vbench)[0]
+let half = v(vbench)[length(time) - 1]/2
+let supply = v(vbench)[length(time) - 1]
 
 * State before the release
 meas tran pre_ready   find v(ready)     at=$&trelease

@@ -165,6 +165,8 @@ def test_wake_freezes_the_gates_at_ready(tmp_path):
     figures = figure(tmp_path, "wake", "wake_ramp.sp", "ron_at_ready_ohm")
     assert figures["ready_ns"] == pytest.approx(400, abs=2)
     assert figures["ron_at_ready_ohm"] == pytest.approx(1000, rel=0.02)
+    assert figures["header_on_ns"] == pytest.approx(28.5, abs=1)
+    assert figures["clear_release_ns"] == pytest.approx(40, abs=1)
 
 
 def test_wake_fails_when_ready_never_rises(tmp_path):

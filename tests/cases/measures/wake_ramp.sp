@@ -5,11 +5,16 @@
 * ready rises 400 ns after the release, while gn ramps from 0 V to VDD in
 * 800 ns. The switch conducts in proportion to gn, 500 ohm at VDD, so the
 * frozen Ron at ready (gn = VDD/2) is 1000 ohm, and 500 ohm at the end.
+* The sequencer's rail comes up 20 to 30 ns after the release and its clear
+* releases at 40 ns.
 
 .subckt lavis pad ain vdd vss pd clk rst_n ready
 Vready  ready  vss pwl(0 0 {trelease+400n} 0 {trelease+401n} {vdd})
 Rtrig   trig   vss 1k
 Rwell   well   vdd 1k
+Ren     en     vss 1k
+Vseq    vseq   vss pwl(0 0 {trelease+20n} 0 {trelease+30n} {vdd})
+Vseq_pd seq_pd vss pwl(0 {vdd} {trelease+40n} {vdd} {trelease+41n} 0)
 Xanalog pad ain vdd vss lavis_analog
 .ends lavis
 
