@@ -10,6 +10,10 @@ Lavis input leakage of the awake macro
 .csparam vdd_level = {vdd}
 .csparam tlevel    = {tlevel}
 
+* The sequencer's clock edges on its switched rail need a charge tolerance
+* below the few femtocoulombs of a cell node, as in the wake bench.
+.option chgtol=1e-16
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
