@@ -130,7 +130,7 @@ if tready <= start
   echo "error: ready did not rise after the release"
   quit 1
 end
-meas tran trig_max max v(x1.trig) from=0 to=$&tready
+meas tran trig_max max v(x1.trig) from=$&trelease to=$&tready
 if trig_max > 0.1*supply
   echo "error: trig rose during the wake-up"
   quit 1
