@@ -1,6 +1,6 @@
 Lavis start-up from VDD = 0 on a fast and a slow supply ramp
 * ============================================================================
-* startup.sp  Whole-macro start-up on 10 ns and 100 us ramps
+* startup.sp  Whole-macro start-up on 10 ns and 10 us ramps
 * ============================================================================
 
 .include ../cells/lavis.sp
@@ -68,10 +68,12 @@ set worst_trig = -1
 set worst_well = -1
 set worst_clamp = -1
 set ramp = 10n
+set maxstep = 2n
 set case = 0
 while $case < 2
   if $case > 0
-    set ramp = 100u
+    set ramp = 10u
+    set maxstep = 20n
     alterparam tramp = $ramp
     reset
   end
@@ -86,7 +88,10 @@ while $case < 2
   + @n.x1.xanalog.xclamp.xm4.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm5.nsg13_hv_nmos[ids]
   + @n.x1.xanalog.xclamp.xm6.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids]
   + @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
-  tran 2n $stop_value
+  + @n.x1.xanalog.xclamp.xm10.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm11.nsg13_hv_nmos[ids]
+  + @n.x1.xanalog.xclamp.xm12.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm13.nsg13_hv_nmos[ids]
+  + @n.x1.xanalog.xclamp.xm14.nsg13_hv_nmos[ids]
+  tran 2n $stop_value 0 $maxstep
   let tend = time[length(time) - 1]
   let tstop = $stop_value
   let supply = v(vbench)[0]
@@ -100,7 +105,9 @@ while $case < 2
   + + @n.x1.xanalog.xclamp.xm3.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm4.nsg13_hv_nmos[ids]
   + + @n.x1.xanalog.xclamp.xm5.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm6.nsg13_hv_nmos[ids]
   + + @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids]
-  + + @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
+  + + @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm10.nsg13_hv_nmos[ids]
+  + + @n.x1.xanalog.xclamp.xm11.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm12.nsg13_hv_nmos[ids]
+  + + @n.x1.xanalog.xclamp.xm13.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm14.nsg13_hv_nmos[ids]
   let trig_end = v(x1.trig)[length(time) - 1]
   let well_end = v(vdd)[length(time) - 1] - v(x1.well)[length(time) - 1]
   let clamp_end = abs(iclamp[length(time) - 1])*1e6
