@@ -135,8 +135,9 @@ pending list of the sign-off configuration with its figure and reason.
      - The n-well-to-substrate capacitance is a separate device element of the
        switch, sized from the well area, and stays with the extracted switch.
        It is removed only if a test extraction shows it in the netlist.
-     - hbm bench on the schematic now; the drawn switch is not built yet and
-       stands in the pending list
+     - Cnwell (200 fF, sized from the drawn wells) sits in cells/lavis.sp beside
+       the extracted switch, since the kit's extraction holds no n-well
+       capacitance. Every bench of signoff/lavis.toml runs the extracted core.
    * - FR-1
      - fast, 85 C: about 0.55 uA leaked out of pad and ain, so settling at fast was 0.49 LSB, mostly static.
      - serious
@@ -145,7 +146,7 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-2
      - XCpg raised kickback_forward to 0.27 V at fast.
      - moderate
-     - XMpoff is a thick 8 um device, so the gp turn-off is slow enough for the 1 kOhm source to absorb the coupled charge. kickback_forward is 0.101, 0.081 and 0.140 V (schematic). The extracted switch is not built yet.
+     - XMpoff is a thick 8 um device, so the gp turn-off is slow enough for the 1 kOhm source to absorb the coupled charge. kickback_forward is 0.095, 0.074 and 0.133 V on the extracted switch (tt, slow, fast).
      - kickback bench (row kickback_forward); tests/test_bench_measures.py checks its measure
    * - FR-3
      - Awake 10 ps zap at tt: nlow rose to 2.09 V with gn, so the nMOS stayed on; negative pad left nlow near -0.84 V.
@@ -160,8 +161,8 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-5
      - VDD reached 4.06 V under the awake 7.5 uH zap at tt.
      - serious
-     - The peak was on the plateau: the edge trigger ended before the string's static path took over. An edge hold now keeps trig up for 100 to 200 ns. The awake 7.5 uH case peaks at 2.47 V, the cases without inductance at 3.32 V (tt, schematic).
-     - project rows hbm_vdd_peak, hbm_idle_vdd_peak (pending)
+     - The peak was on the plateau: the edge trigger ended before the string's static path took over. An edge hold keeps trig up for about 100 ns, and the clamp is 5400 um with 120 pF of MIM, so the edge of the zap peaks at 2.85 to 2.99 V. At slow the tail of the zap recharges the floating VDD once the detector has released, to 3.39 to 3.48 V. Not closed.
+     - project rows hbm_vdd_peak, hbm_idle_vdd_peak (pending, three attempts in the design notes)
    * - FR-6
      - No HBM case zapped a powered macro in power-down or mid-wake.
      - moderate
@@ -170,22 +171,22 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-7
      - hbm_neg gave no figure at slow.
      - moderate
-     - The HBM decks use trtol=1. With it, the positive and negative HBM decks, each with all eight cases before the split, gave figures at tt and slow on the first cut's switch. On the repaired switch hbm_neg stops at 2.32 us at tt, so the fix is not complete.
-     - hbm_neg and hbm_neg_idle benches; pending row hbm_neg_oxide
+     - The HBM decks use trtol=1, an absolute current tolerance of 100 pA for the floating vdd, the charge tolerance of the clocked rail, a 100 ps step behind 7.5 uH, and a power-up from 0 V. hbm_neg gave figures at every corner in this round (node_min -0.93 to -1.01 V, oxide 2.0 to 2.07 V). The stalls moved with small netlist changes, so each change is in the design notes.
+     - hbm_neg and hbm_neg_idle benches (row hbm_neg_oxide)
    * - FR-8
      - The wake bench took 11 minutes a corner with itl4=100 chgtol=1e-16.
      - moderate
-     - The bench is split into wake (release at the worst phase) and pulses (pd and trig pulses, project rows pulse_wake_time and pulse_wake_ron). The tolerance change remains in pulses.sp only, because without it the 150 ns pd pulse at fast still stalls.
-     - wake and pulses benches
+     - The bench is split into wake (release at the worst phase) and pulses (pd and trig pulses, project rows pulse_wake_time and pulse_wake_ron). itl4=100 is gone. chgtol=1e-16 stays in every clocked bench, because at the default the steps across a clock edge on the sequencer's switched rail grew until the device models returned no value. The HBM clock source stops before the zap, which cut an HBM case from about 130 s to 30 to 60 s. pulses remains the longest bench.
+     - wake and pulses benches; CI time in the README
    * - FR-9
      - Power-down current at 85 C is 366 nA, mostly sequencer leakage.
      - moderate
-     - Not built. A header was tried and stalled every clocked bench with 'timestep too small'.
-     - pending item header; stretch row idd_powerdown_hot
+     - A thick-oxide header (20 um, L = 0.45 um) in the gating cuts the sequencer's rail, with 4.1 pF of MIM on the rail and a discharge device in power-down. The clear is held until the rail is up, and en_sw, ready and the clock are isolated on the always-on side. Wake time with the header is 564, 754 and 438 ns (tt, slow, fast, gating extracted). Power-down current at 85 C is now 319 nA at tt, of which the detector draws 288 nA, so the stretch row waits on the detector.
+     - wake bench (rail, clear release, en and ready before it); supply bench; startup bench
    * - FR-10
      - The decks' own measurements had no known-answer tests.
      - moderate
-     - tests/test_bench_measures.py runs the ron, settle, kickback and system decks on ideal stand-ins in tests/cases/measures. It found that the kickback and system decks printed no figure but exited 0 on a missing node or a missing ready, and both decks now fail. The frozen-gate Ron of the wake bench has no test yet.
+     - tests/test_bench_measures.py runs the ron, settle, kickback and system decks on ideal stand-ins in tests/cases/measures. It found that the kickback and system decks printed no figure but exited 0 on a missing node or a missing ready, and both decks now fail. The wake deck's time to ready, header turn-on, clear release and frozen-gate Ron are checked on an ideal macro whose switch conducts in proportion to its gate (1000 ohm expected at ready), and the deck fails when ready never rises.
      - make check
    * - FR-11
      - This record described work done by people.
@@ -195,8 +196,13 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-12
      - The hbm and trigger benches reached their operating point only through the transient fallback.
      - moderate
-     - The pad is held through 1 MOhm at VDD before a powered zap and at 0 V before an unpowered one, the CDAC is held cleared and the unpowered supply is at 0 V. The trigger bench starts from all nodes at 0 V. Each bench prints its state before the stimulus.
+     - Every bench that starts powered ramps its supplies up from 0 V, since the extracted switch has no operating point at slow. The pad is held through 1 MOhm at VDD before a powered zap and at 0 V before an unpowered one, with the tester's step riding on that level. The CDAC is held cleared. Each bench prints its state before the stimulus.
      - hbm, hbm_idle, hbm_neg, hbm_neg_idle and trigger benches
+   * - FR-13
+     - Fast corner, 85 C, slow VDD ramp: leakage of the edge-hold stage pulled node a down and trig rose with the ramp (detector_trigger 0.307 V on the schematic).
+     - serious
+     - The hold stage is skewed (XMhp 0.3 um, XMhn 1 um) and XMa is 0.5 um. detector_trigger is 2.350, 2.645 and 1.938 V on the extracted detector.
+     - lavis_detector configuration (row detector_trigger)
 
 2 Checked and found sound
 =========================

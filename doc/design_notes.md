@@ -167,3 +167,79 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
    its schematic in the macro benches.
 7. **Leakage bench clock.** Gating the clock with ready raced the edge that
    raises ready. Fix: a fixed clock enable in the low phase.
+
+## 6 Third round
+
+1. **VDD at the edge of a zap.** With 60 pF and 3600 um of clamp, VDD
+   reached 3.25 to 3.41 V over the corners at the edge of the zap without
+   inductance. Fix: 5400 um of clamp and 120 pF of MIM. On the schematic
+   that edge now peaks at 2.85 to 2.99 V.
+2. **VDD in the tail of a zap.** Once the detector releases, with VDD near
+   0.8 V, the rest of the zap's current charges the floating VDD again
+   until the string fires at its static trigger (2.6 V at slow), and the
+   string reacts late to a ramp of 0.05 to 0.1 V/ns. VDD then overshoots
+   to 3.44 to 3.48 V at slow in the idle and awake cases. A copy of the
+   pad diodes, clamp and detector with 240 pF of decoupling still gave
+   3.1 V at tt in the tail. Not fixed. It also bounds the thin-oxide rows,
+   because every thin device on vdd sees this peak, and the detector's
+   static trigger may lie anywhere up to 3.0 V.
+3. **Clock source in the HBM tail.** Two thirds of the time points of the
+   5 us after a zap were spent restarting the time step at the corners of
+   the clock source, which ran on while the gate held clk low. Fix: the
+   source stops after its last cycle before the zap. An HBM case takes 30
+   to 60 s instead of about 130 s.
+4. **Floating VDD in the negative zap.** With the decoupling doubled,
+   hbm_neg stopped with 'timestep too small' at vdd, 1.2 to 1.3 us after
+   the zap, at every corner. Plain capacitors in place of the MIM instances
+   (whose model holds a 55 mOhm series resistor) ran through, and so did
+   an absolute current tolerance of 100 pA, while a shunt on every node,
+   a larger gmin, a smaller trtol and the MIM turned round did not. The
+   HBM benches use abstol=1e-10. After the power-up change below, hbm_neg
+   gave figures at every corner.
+5. **Extracted switch without an operating point.** Extraction gives XMp
+   and XMn as 100 separate fingers, and at slow the powered macro had no
+   operating point (leakage, wake, pulses, the HBM benches). Fix: every
+   bench that starts powered ramps its supplies up from 0 V. In the HBM
+   benches the tester's step rides on the pad's level through the ramp,
+   so that the 100 pF holds no charge before the zap.
+6. **Well-on-pad fault with the extracted switch.** The fault patched only
+   the switch's schematic, which the macro no longer simulates. Fix: it
+   patches the layout as well, and LVS of the patched copy matches.
+7. **Drawn detector release.** See 5.6. The devices on node a went to the
+   first row, the string was reversed, the sense track fell from 76 to
+   24 um, and XMp1 went from 0.15 to 0.2 um. The extracted release is now
+   at least 1.526 V over 20 samples at fast. Dropping the 5 fF string-well
+   capacitors moved the trigger by 5 mV, so the string wells are ports and
+   cells/lavis.sp carries 17 fF on each, sized from the drawn wells.
+8. **Detector trig on a slow ramp at low supply.** At fast and 85 C the
+   leakage of XMe and the 2 um XMa pulled node a down below 0.5 V of
+   supply, and trig rose with the ramp (detector_trigger 0.307 V on the
+   schematic). Fix: a skewed hold stage (XMhp 0.3 um, XMhn 1 um) and a
+   0.5 um XMa.
+9. **Switch wiring on the weak gp sense.** The first switch drawing put
+   67 fF on sp, and sw_ok rose at 724 ns at slow instead of 443 ns. Fix:
+   placement, with the logic in one row and the sense nodes on the top
+   tracks (sp 6 fF, sw_ok at 512 ns).
+10. **Sequencer header.** The rail sense first pulsed hold_n when pd fell,
+    the floating rail had no operating point at slow, and clock edges
+    stopped the transient with 'timestep too small' at the default charge
+    tolerance. Fixes: rail_low is a NAND with pd_b, a discharge device
+    holds the rail at vss in power-down, and the clocked benches set
+    chgtol=1e-16. ready followed a 10 ns power-up ramp through a NOR, so it
+    is now a NAND3 and an inverter. The drawn clock tracks took 1.6 uA in
+    READY until the gating also stopped the clock there.
+11. **Stop delay after the gating was drawn.** trig_b to en_sw took 1.13 ns
+    at tt through the NAND3 and its wiring. Fix: wider en_n pull-ups.
+12. **Gate strap notch.** The lower strap of XMp and XMn stopped 0.04 um
+    short of the last finger (Gat.b). Fix: the strap runs to the last
+    finger.
+13. **Kickback bench's last case.** It allowed 440 ns of wake-up after the
+    release, and at slow with the drawn switch sw_ok was still low. Fix:
+    the case starts 700 ns after the release.
+14. **Leakage bench clock gate.** The bench's AND gate that stopped the
+    clock had a stack node held only by leakage, where the time step
+    stalled at fast. Fix: the clock source counts its own cycles.
+15. **Start-up bench cost.** The slow ramp of 100 us ran at the 2 ns
+    default step limit, about 19 minutes at fast, and summed ten of the
+    clamp's fifteen instances. Fix: a 10 us ramp with a 20 ns step limit,
+    and every instance in the sum.
