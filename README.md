@@ -34,6 +34,11 @@ The signal path runs left to right and control below it.
                          vss     +------------------------------------------------------------+
 ```
 
+The sequencer runs on a rail of its own, vseq, which a thick-oxide header
+in the gating cuts in power-down. The gating holds the sequencer cleared
+until vseq is up, and drives en_sw, ready and the sequencer's clock from
+the always-on side, so the port ready comes from the gating.
+
 The macro's ports are listed below.
 
 | Port | Direction | Function |
