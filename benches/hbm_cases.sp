@@ -65,7 +65,7 @@ foreach slot 1 2
     alterparam lhbm = $inductance
     reset
 
-    save v(ain) v(pad) v(vdd) v(ready) v(x1.en) v(x1.xanalog.xswitch.gn)
+    save v(ain) v(pad) v(vdd) v(ready) v(x1.en) v(x1.xanalog.en_sw) v(x1.xanalog.xswitch.gn)
     let tstop = tz + 5u
     tran 1n $&tstop 0 5n
 
@@ -80,6 +80,7 @@ foreach slot 1 2
     meas tran vdd_before   find v(vdd)                    at=$&tbefore
     meas tran ready_before find v(ready)                  at=$&tbefore
     meas tran en_before    find v(x1.en)                  at=$&tbefore
+    meas tran en_sw_before find v(x1.xanalog.en_sw)       at=$&tbefore
     meas tran pad_before   find v(pad)                    at=$&tbefore
     meas tran ain_before   find v(ain)                    at=$&tbefore
     meas tran gn_before    find v(x1.xanalog.xswitch.gn)  at=$&tbefore
@@ -99,9 +100,11 @@ foreach slot 1 2
         end
       end
     end
+    * In power-down the sequencer's rail is cut, so its en floats low and
+    * the gating's en_sw is the enable that counts.
     if mode = 2
-      if en_before > 0.1*vdd_level
-        echo "error: en was high in power-down"
+      if en_sw_before > 0.1*vdd_level
+        echo "error: en_sw was high in power-down"
         quit 1
       end
       if ready_before > 0.1*vdd_level

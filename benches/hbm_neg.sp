@@ -14,9 +14,10 @@ Lavis human-body model, -2 kV into the pad, awake and mid-wake
 * Newton's current test at vdd sums the leakage of the clamp and the pad
 * diodes, 9 mm of device width, and could not be met to the default 1 pA
 * in the tail of a zap. 100 pA is far below every current measured here.
-* The sequencer's clock edges on its switched rail need a charge tolerance
-* below the few femtocoulombs of a cell node, as in the wake bench.
-.option trtol=1 abstol=1e-10 chgtol=1e-16
+* The charge tolerance of the wake bench (chgtol=1e-16) stopped the 10 ps
+* zap at fast on its first time point and made the slow corner five times
+* slower, so it is not set here.
+.option trtol=1 abstol=1e-10
 
 .include hbm_network.sp
 .include hbm_cases.sp

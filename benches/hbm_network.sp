@@ -76,10 +76,10 @@ Xclrhi   clear_high tie_low vbench 0 sg13g2_buf_1
 * 1 pH, and the step takes 10 ps. The step sits on the pad's own level, which
 * it follows through the power-up, so the 100 pF holds no charge before the
 * zap and the pad needs no time to settle.
-* Behind 7.5 uH the pad rises in about 5 ns whatever the step, and there a
-* 10 ps step stopped the transient on its first time point at fast, so that
-* case steps in 100 ps.
-.param tedge = {lhbm > 1n ? 100p : 10p}
+* Behind 7.5 uH the current rises with a time constant of 5 ns whatever the
+* step, and there steps of 10 and 100 ps stopped the transient on their
+* first time point at fast, so that case steps in 1 ns.
+.param tedge = {lhbm > 1n ? 1n : 10p}
 Vzap     charge   0 pwl(0 0 100n {powered*vdd} {tzap} {powered*vdd} {tzap+tedge} {powered*vdd+vzap})
 Chbm     charge   zap 100p
 Lhbm     zap      zap_l {lhbm}

@@ -40,7 +40,7 @@ Lavis wake-up after short pd and trig pulses
 * operating point at slow.
 Vdd    vdd    0 pwl(0 0 50n {vdd})
 Vbench vbench 0 pwl(0 0 50n {vdd})
-Vcopy  vcopy  0 pwl(0 0 50n {vdd})
+Vcopy  vcopy  0 dc {vdd} pwl(0 0 50n {vdd})
 
 * ----------------------------------------------------------------------------
 * Logic inputs through kit buffers

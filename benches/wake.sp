@@ -33,7 +33,7 @@ Lavis wake-up from power-down at the worst clock phase
 * operating point at slow.
 Vdd    vdd    0 pwl(0 0 50n {vdd})
 Vbench vbench 0 pwl(0 0 50n {vdd})
-Vcopy  vcopy  0 pwl(0 0 50n {vdd})
+Vcopy  vcopy  0 dc {vdd} pwl(0 0 50n {vdd})
 
 * ----------------------------------------------------------------------------
 * Logic inputs through kit buffers
@@ -69,7 +69,8 @@ Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
 * After the transient, the gate and well voltages taken when ready rises
 * are forced onto a second switch, whose Ron is then swept from 0 V to VDD.
 * During the transient the copy is held open with its well at vcopy, so no
-* junction of the copy is forward biased.
+* junction of the copy is forward biased. Its supply keeps VDD as its DC
+* value, which the sweep uses, while the transient ramps it with the rest.
 Xfrozen pad_f ain_f vcopy 0 vcopy trig_f well_f ok_f lavis_switch
 Vtrig_f trig_f     0 0
 Vgn_f   xfrozen.gn 0 0

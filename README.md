@@ -53,35 +53,41 @@ The macro's ports are listed below.
 
 ## 2 Results
 
-The figures below come from the schematic (the gating as its extracted
-layout), in the `signoff run signoff/lavis.toml` that CI ran on a clean
-clone of commit 89e05a6, unless the row names another run. That run printed
-the failing rows with their figures and did not keep the met ones, so the
-met figures come from the `signoff sim` runs named. Corners are tt (1.2 V,
-27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C).
+The core (detector, switch and gating) runs as its extracted layout in every
+bench of signoff/lavis.toml, and the pad diodes and clamp as schematics with
+their stated resistances. The figures below come from the CI run of commit
+6d5fc60 on a clean clone (`bash .ci/run`), read from the logs of its
+`signoff run signoff/lavis.toml`, unless the row names another run. Corners
+are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C).
 
-| Row | Limit | tt | slow | fast | Status | Run |
-|---|---|---|---|---|---|---|
-| hbm_node_peak, awake and mid-wake | at most 2.5 V | | | 5.12 (worst) | not met, pending | CI, 89e05a6 |
-| hbm_idle_node_peak (project) | at most 2.5 V | | 3.28 (worst) | | not met, pending; 2.26 to 3.28 over the corners | CI, 89e05a6 |
-| hbm_vdd_peak, hbm_idle_vdd_peak (project) | at most 3.3 V | | | 3.39, 3.41 (worst) | not met, pending; 3.25 to 3.41 over the corners | CI, 89e05a6 |
-| hbm_oxide rows (project) | at most 2.5 V | | | 3.63 (hbm) | not met, pending | CI, 89e05a6 |
-| hbm_negative_node_min (stretch) | at least -0.5 V | no figure | | | not met | CI, 89e05a6 |
-| ron, at VDD = 1.08 V | at most 1000 ohm | 51.5 | 447 | 20.2 | met | switch branch 2cb7deb, signoff sim |
-| settle | at most 0.5 LSB | 0.136 | 0.265 | 0.184 | met | switch branch 2cb7deb |
-| kickback_forward | at most 0.3 V | 0.101 | 0.081 | 0.140 | met | switch branch 2cb7deb |
-| input_leakage (project) | at most 100 nA | 6.9 | 0.98 | no figure in CI | pending | switch branch 2cb7deb; CI |
-| function | at most 0.5 LSB | 0.019 | 0.027 | 0.290 | met | switch branch 2cb7deb |
-| trigger, release | 1.5 to 3.0 V, at least 1.45 V | 2.28, 2.01 | 2.60, 2.38 | 1.84, 1.51 | met | detector branch d71c3dc |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| ron, at VDD = 1.08 V | at most 1000 ohm | 51.5 | 445 | 20.2 | met |
+| settle | at most 0.5 LSB (0.3 aimed at) | 0.134 | 0.263 | 0.178 | met |
+| kickback_forward | at most 0.3 V (0.2 aimed at) | 0.095 | 0.074 | 0.133 | met |
+| input_leakage (project) | at most 100 nA | 6.07 | 0.88 | 79.9 | met |
+| trigger, release | 1.5 to 3.0 V, at least 1.45 V | 2.36, 2.05 | 2.67, 2.41 | 1.94, 1.57 | met |
+| clamp_dc, clamp_ramp at 1.32 V, 85 C | at most 10 uA | 0.005, 0.33 | 0.001, 0.075 | 0.026, 2.30 | met |
+| wake_time | at most 1000 ns | 626 | 879 | 563 | met |
+| wake_ron | at most 1000 ohm | see below | see below | see below | the CI run's figures were wrong, see below |
+| startup_ready (project) | at most 1000 ns | 564 | 817 | 563 | met; trig, well and clamp current settle at every corner |
+| idd_active, idd_powerdown | 2 uA, 200 nA | 0.064 uA, 58.0 nA | | | met |
+| function | at most 0.5 LSB | 0.019 | 0.028 | 0.292 | met |
+| hbm_node_peak, awake and mid-wake | at most 2.5 V | 4.58 | 4.26 | 4.70 (signoff sim, after the run) | not met, pending |
+| hbm_vdd_peak (project) | at most 3.3 V | 2.90 | 3.47 | 2.96 (signoff sim, after the run) | not met at slow, pending |
+| hbm_negative_node_min (stretch) | at least -0.5 V | -0.97 | -1.01 | | not met |
 
-Every other binding and project row was met in the CI run of 89e05a6 or
-stands in `signoff/pending` with its reason. Two stretch rows are not met
-there: idd_powerdown_hot (348 nA at 85 C against 50 nA) and
-hbm_neg_idle_node_min (-0.90 V at slow against -0.5 V). The thin-oxide rows fail
-because every thin device on vdd sees the VDD peak under the zap. The awake
-HBM case without inductance fails because the switch's pad-facing sense is
-now thick oxide and reacts too late to the 10 ps edge, while the pad starts
-at VDD.
+In that CI run the wake bench gave a frozen-gate Ron of 998, 64280 and
+6846 ohm. The bench had started to ramp its supplies from 0 V, and the
+frozen copy of the switch took its supply's value at time zero in the DC
+sweep, so its selector drove the ain shunt. After the fix (the copy's
+supply keeps VDD as its DC value) `signoff sim` gave 502 ohm at slow and
+11.7 ohm at fast. The same run stopped the HBM benches at fast on the zap's
+first time point, and its power-down cases failed their own check on the
+sequencer's en, which floats once its rail is cut. Both are changed since
+(section 5). The drawn switch gives 27.8, 446.5 and 11.0 ohm alone
+(signoff/lavis_switch.toml), and the extracted detector's release is at
+least 1.526 V over 20 mismatch samples at fast.
 
 Compact models have no oxide breakdown, snapback or thermal failure, so
 these benches show that the converter's gate is isolated from the pad, not
@@ -89,12 +95,22 @@ a kV rating. The resistance of the discharge paths is estimated by hand and
 stated in the pad diode and clamp netlists, because extraction gives
 capacitance only.
 
-The detector and the gating are drawn by layout/lavis_core.py from the
-kit's PCells. The gating passes its own configuration (DRC clean, LVS match)
-and runs extracted in every bench. The drawn detector lacks the edge hold
-added to its schematic since, so its LVS is open and the macro benches use
-its schematic. scripts/rule_check.py measures LU.b and the wide-metal
-spacing rules on each drawn block.
+The awake HBM cases fail because the switch's pad-facing sense is thick
+oxide and reacts too late to the 10 ps edge, while the pad starts at VDD.
+The edge of the zap now leaves VDD under 3.0 V, but at slow the tail of the
+zap charges the floating VDD again after the detector has released, past
+the detector's static trigger, so the VDD-peak rows and the thin-oxide rows
+stay pending. Two stretch rows are not met: idd_powerdown_hot (319 nA at
+85 C, of which the detector draws 288 nA) and hbm_neg_idle_node_min (about
+-0.89 V).
+
+The crossings (`make crossings`) ran on commit a121838, before the
+detector was redrawn and the header added, on the schematic core. ron
+(453 ohm worst), settle (0.32 LSB worst, at fast_rc_slow), clamp and
+trigger were met. release missed at fast_rc_slow (1.38 V against 1.45 V),
+kickback gave no figure at slow_rc_fast and supply none at slow_high
+('timestep too small'), and idd_powerdown_hot reached 2171 nA at
+fast_rc_slow. They have not been run on the drawn core.
 
 ## 3 Use
 
@@ -124,16 +140,26 @@ that failed stands in the pending list, `signoff/pending`.
 | scripts/rule_check.py | The project's own measure of LU.b and the wide-metal spacing rules |
 | benches/ | ngspice testbenches, and converter.sp, the converter's sampler and CDAC that load ain |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| layout/lavis_core.py | KLayout script that draws the detector and the gating (the switch is drawn but not signed off) |
+| layout/lavis_core.py | KLayout script that draws the detector, the switch and the gating from the kit's PCells |
 | crossings/ | Corners for `make crossings`, outside CI |
 | tests/ | Tests of the netlist writer, the oxide measurement, the bench measurements and the rule script, their cases and the planted faults |
 | doc/ | Design review record and design notes |
 
 ## 5 Status
 
-The last `signoff run` does not sign Lavis off. Every row that fails stands
-in `signoff/pending` with its reason, as does every part of the
-specification that is not built yet. The CI run of 89e05a6 took 45 minutes
-for signoff/lavis.toml on 8 cores, above the 30 minutes aimed at, mostly in
-the four HBM benches. `make crossings` runs the shortest bench of each block
-at the crossings of the ranges and has not been run yet.
+The last `signoff run` does not sign Lavis off. The CI run of 6d5fc60
+(`bash .ci/run` on a clean clone with an empty HOME) took about 60 minutes
+on 8 cores, twice the 30 minutes aimed at. signoff schedules the project's
+own rows after the specification's, so pulses, the longest bench, started
+last, and the HBM benches had just been given a charge tolerance that made
+them five times slower at slow. The three block configurations ran beside
+it: signoff/lavis_gating.toml and signoff/lavis_switch.toml ended SIGNOFF
+PASS, and signoff/lavis_detector.toml failed only because its fault's patch
+no longer applied. With the patch regenerated, `signoff run
+signoff/lavis_detector.toml` ends SIGNOFF PASS.
+
+The commits after 6d5fc60 change the wake and pulses benches' frozen copy,
+the HBM benches' tolerances, edge and power-down check, the fault patch and
+the documents. They were checked bench by bench with `signoff sim`, not in
+a whole CI run. Every open row stands in `signoff/pending` with its reason,
+as does every part of the specification that is not built yet.
