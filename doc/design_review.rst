@@ -171,7 +171,7 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-7
      - hbm_neg gave no figure at slow.
      - moderate
-     - The HBM decks use trtol=1, an absolute current tolerance of 100 pA for the floating vdd, the charge tolerance of the clocked rail, a 100 ps step behind 7.5 uH, and a power-up from 0 V. hbm_neg gave figures at every corner in this round (node_min -0.93 to -1.01 V, oxide 2.0 to 2.07 V). The stalls moved with small netlist changes, so each change is in the design notes.
+     - The HBM decks use trtol=1, an absolute current tolerance of 100 pA for the floating vdd, a 1 ns step behind 7.5 uH, and a power-up from 0 V. hbm_neg gave figures at every corner in this round (node_min -0.93 to -1.01 V, oxide 2.0 to 2.07 V). The stalls moved with small netlist changes, so each change is in the design notes.
      - hbm_neg and hbm_neg_idle benches (row hbm_neg_oxide)
    * - FR-8
      - The wake bench took 11 minutes a corner with itl4=100 chgtol=1e-16.

@@ -243,3 +243,15 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
     default step limit, about 19 minutes at fast, and summed ten of the
     clamp's fifteen instances. Fix: a 10 us ramp with a 20 ns step limit,
     and every instance in the sum.
+16. **Frozen copy in the wake bench.** Once the bench ramped its supplies
+    from 0 V, the DC sweep of the frozen switch copy took the copy's supply
+    at its time-zero value of 0 V. The copy's selector then drove the ain
+    shunt, and the CI run read 998 to 64280 ohm. Fix: the copy's supply
+    keeps VDD as its DC value (502 ohm at slow, 11.7 ohm at fast).
+17. **HBM edge and tolerances after the header.** With chgtol=1e-16 the
+    10 ps zap stopped on its first time point at fast, and the slow corner
+    ran five times longer. Behind 7.5 uH, steps of 10 and 100 ps stopped
+    the unpowered case at fast as well. Fix: no charge tolerance in the HBM
+    benches, and a 1 ns step behind 7.5 uH, where the current rises with a
+    time constant of 5 ns anyway. In power-down the sequencer's en floats
+    once its rail is cut (0.15 V), so the bench checks en_sw instead.
