@@ -176,7 +176,7 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-8
      - The wake bench took 11 minutes a corner with itl4=100 chgtol=1e-16.
      - moderate
-     - The bench is split into wake (release at the worst phase) and pulses (pd and trig pulses, project rows pulse_wake_time and pulse_wake_ron). itl4=100 is gone. chgtol=1e-16 stays in every clocked bench, because at the default the steps across a clock edge on the sequencer's switched rail grew until the device models returned no value. The HBM clock source stops before the zap, which cut an HBM case from about 130 s to 30 to 60 s. pulses remains the longest bench.
+     - The bench is split into wake (release at the worst phase) and pulses (pd and trig pulses, project rows pulse_wake_time and pulse_wake_ron). itl4=100 is gone. chgtol=1e-16 is set in the wake, pulses, supply, leakage and startup benches, because at the default the steps across a clock edge on the sequencer's switched rail grew until the device models returned no value. The HBM clock source stops before the zap, which cut an HBM case from about 130 s to 30 to 60 s. pulses remains the longest bench.
      - wake and pulses benches; CI time in the README
    * - FR-9
      - Power-down current at 85 C is 366 nA, mostly sequencer leakage.
