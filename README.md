@@ -148,18 +148,30 @@ that failed stands in the pending list, `signoff/pending`.
 ## 5 Status
 
 The last `signoff run` does not sign Lavis off. The CI run of 6d5fc60
-(`bash .ci/run` on a clean clone with an empty HOME) took about 60 minutes
-on 8 cores, twice the 30 minutes aimed at. signoff schedules the project's
-own rows after the specification's, so pulses, the longest bench, started
-last, and the HBM benches had just been given a charge tolerance that made
-them five times slower at slow. The three block configurations ran beside
-it: signoff/lavis_gating.toml and signoff/lavis_switch.toml ended SIGNOFF
-PASS, and signoff/lavis_detector.toml failed only because its fault's patch
-no longer applied. With the patch regenerated, `signoff run
-signoff/lavis_detector.toml` ends SIGNOFF PASS.
+(`bash .ci/run` on a clean clone with an empty HOME) took 4019 s (67
+minutes) on 8 cores, against the 30 minutes aimed at, and ended SIGNOFF
+FAIL on signoff/lavis.toml (its spec check took 3837 s). Its failures:
+
+- pulses did not finish within signoff's 30-minute limit at two corners,
+  so pulse_wake_time and pulse_wake_ron had no figure. signoff schedules
+  the project's rows after the specification's, so pulses started last.
+- wake_ron read 998 to 64280 ohm, from the frozen copy's supply at 0 V in
+  the DC sweep (fixed since, section 2).
+- The HBM benches stopped at fast on the zap's first time point, and the
+  power-down cases failed their check on the sequencer's en (both changed
+  since). hbm at slow took 25 minutes with the charge tolerance they then
+  set, which is removed since.
+- trigger_mismatch and release_mismatch lost 3 of 60 runs, at slow
+  sample 2, to 'timestep too small' at vdd. Not fixed.
+
+The well_on_pad fault was caught. signoff/lavis_gating.toml and
+signoff/lavis_switch.toml ended SIGNOFF PASS beside it, and
+signoff/lavis_detector.toml failed only because its fault's patch no longer
+applied. With the patch regenerated it ends SIGNOFF PASS.
 
 The commits after 6d5fc60 change the wake and pulses benches' frozen copy,
-the HBM benches' tolerances, edge and power-down check, the fault patch and
-the documents. They were checked bench by bench with `signoff sim`, not in
-a whole CI run. Every open row stands in `signoff/pending` with its reason,
+the HBM benches' tolerances, edge and power-down check, the fault patch,
+the pending list and the documents. They were checked bench by bench with
+`signoff sim` (wake at slow and fast, each HBM bench at fast), not in a
+whole CI run. Every open row stands in `signoff/pending` with its reason,
 as does every part of the specification that is not built yet.
