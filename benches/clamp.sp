@@ -42,7 +42,7 @@ Xconv  ain top vconv 0 sample clear_low clear_high lavis_converter
 * Measurement
 * ----------------------------------------------------------------------------
 
-* The clamp channel current is the sum of the drain currents of its ten
+* The clamp channel current is the sum of the drain currents of its fifteen
 * kit devices, read by hierarchical name, so no probe enters the product.
 * The macro starts from zero, as after a supply that was off.
 .control
@@ -52,6 +52,9 @@ save v(vdd)
 + @n.x1.xanalog.xclamp.xm4.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm5.nsg13_hv_nmos[ids]
 + @n.x1.xanalog.xclamp.xm6.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids]
 + @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm10.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm11.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm12.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm13.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm14.nsg13_hv_nmos[ids]
 tran 0.2n 2.1u 0 1n
 
 let iclamp = @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids]
@@ -59,7 +62,9 @@ let iclamp = @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm3.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm4.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm5.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm6.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids]
-+ + @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm10.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm11.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm12.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm13.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm14.nsg13_hv_nmos[ids]
 
 let ramp_peak = -1
 let dc = -1

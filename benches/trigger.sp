@@ -45,7 +45,7 @@ Xconv  ain top vconv 0 sample clear_low clear_high lavis_converter
 * Measurement
 * ----------------------------------------------------------------------------
 
-* The clamp channel current is the sum of the drain currents of its ten
+* The clamp channel current is the sum of the drain currents of its fifteen
 * kit devices, read by hierarchical name, so no probe enters the product.
 .control
 save v(vdd) v(x1.trig)
@@ -54,6 +54,9 @@ save v(vdd) v(x1.trig)
 + @n.x1.xanalog.xclamp.xm4.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm5.nsg13_hv_nmos[ids]
 + @n.x1.xanalog.xclamp.xm6.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids]
 + @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm10.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm11.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm12.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm13.nsg13_hv_nmos[ids]
++ @n.x1.xanalog.xclamp.xm14.nsg13_hv_nmos[ids]
 * The macro starts with every node at 0 V, as after a long time without
 * supply. With VDD at zero no device conducts and most internal nodes have
 * no DC path, so an operating point would rest on gmin alone.
@@ -64,7 +67,9 @@ let iclamp = @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm3.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm4.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm5.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm6.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm7.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm8.nsg13_hv_nmos[ids]
-+ + @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm9.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm10.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm11.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm12.nsg13_hv_nmos[ids]
++ + @n.x1.xanalog.xclamp.xm13.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm14.nsg13_hv_nmos[ids]
 let trig_excess = v(x1.trig) - 0.5*v(vdd)
 
 * State before the trigger, with VDD at the top of its operating range
