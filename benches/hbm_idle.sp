@@ -14,9 +14,9 @@ Lavis human-body model, 2 kV into the pad, power-down and unpowered
 * Newton's current test at vdd sums the leakage of the clamp and the pad
 * diodes, 9 mm of device width, and could not be met to the default 1 pA
 * in the tail of a zap. 100 pA is far below every current measured here.
-* The charge tolerance of the wake bench (chgtol=1e-16) stopped the 10 ps
-* zap at fast on its first time point and made the slow corner five times
-* slower, so it is not set here.
+* A charge tolerance of 1e-16, once tried here, stopped the 10 ps zap at
+* fast on its first time point and made the slow corner five times slower,
+* so none is set.
 .option trtol=1 abstol=1e-10
 
 .include hbm_network.sp

@@ -1,6 +1,6 @@
 Lavis wake-up after short pd and trig pulses
 * ============================================================================
-* pulses.sp  Ready and Ron after pd and trig pulses of 20 to 150 ns
+* pulses.sp  Ready and Ron after pd or trig pulses of 20 to 150 ns
 * ============================================================================
 
 .include ../cells/lavis.sp
@@ -10,26 +10,31 @@ Lavis wake-up after short pd and trig pulses
 * Timing
 * ----------------------------------------------------------------------------
 
-* The macro wakes once, then takes pulses of 20, 60 and 150 ns, first on
-* pd, then on trig. Each pulse ends 2, 20 or 40 ns after a rising clk edge,
-* and each starts once ready has been high for several hundred ns.
+* The macro wakes once, then takes pulses of 20, 60 and 150 ns on one
+* input: pd where the row gives pulse_input = 1, trig where it gives 2,
+* so that the two inputs run side by side. Each pulse ends 2, 20 or 40 ns
+* after a rising clk edge, and each starts once ready has been high for
+* several hundred ns.
 .param tperiod  = 62.5n
 .param trelease = {16*tperiod + 2n}
 .param tend1    = {40*tperiod + 2n}
 .param tend2    = {64*tperiod + 20n}
 .param tend3    = {88*tperiod + 40n}
-.param tend4    = {112*tperiod + 2n}
-.param tend5    = {136*tperiod + 20n}
-.param tend6    = {160*tperiod + 40n}
-.param tstop    = {184*tperiod}
-.csparam tend1 = {tend1}
-.csparam tstop = {tstop}
+.param tstop    = {112*tperiod}
+.param pd_high  = {vdd*(2 - pulse_input)}
+.param inj_high = {vdd*(pulse_input - 1)}
+.csparam tend1  = {tend1}
+.csparam tstop  = {tstop}
+.csparam pulse_input = {pulse_input}
 
-* The sequencer's clock edges on its switched rail need a charge tolerance
-* below the few femtocoulombs of a cell node. At the default, steps across
-* an edge grew until the device models returned no value and the transient
-* stopped with 'timestep too small', whichever node it then named.
-.option chgtol=1e-16
+* The truncation-error test reads each charge as at least chgtol, 10 fC by
+* default, more than the whole swing of a logic node of a few fF, so the
+* test does not see a logic edge. Across sw_ok's edge into the synchroniser
+* the step grew to 0.7 ns until Newton failed and the transient stopped
+* with 'timestep too small'. The stricter truncation-error tolerance of the
+* HBM benches keeps the steps short over every edge, at about the CPU time
+* of the default.
+.option trtol=1
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -49,9 +54,9 @@ Vcopy  vcopy  0 dc {vdd} pwl(0 0 50n {vdd})
 Vclk   clk_in 0 pulse(0 {vdd} 0 1n 1n {tperiod/2-1n} {tperiod})
 Vrst   rst_in 0 pwl(0 0 100n 0 101n {vdd})
 Vpd    pd_in  0 pwl(0 0 50n {vdd} {trelease} {vdd} {trelease+1n} 0
-+ {tend1-20n} 0 {tend1-19n} {vdd} {tend1} {vdd} {tend1+1n} 0
-+ {tend2-60n} 0 {tend2-59n} {vdd} {tend2} {vdd} {tend2+1n} 0
-+ {tend3-150n} 0 {tend3-149n} {vdd} {tend3} {vdd} {tend3+1n} 0)
++ {tend1-20n} 0 {tend1-19n} {pd_high} {tend1} {pd_high} {tend1+1n} 0
++ {tend2-60n} 0 {tend2-59n} {pd_high} {tend2} {pd_high} {tend2+1n} 0
++ {tend3-150n} 0 {tend3-149n} {pd_high} {tend3} {pd_high} {tend3+1n} 0)
 Xclk   clk   clk_in vbench 0 sg13g2_buf_1
 Xrst   rst_n rst_in vbench 0 sg13g2_buf_1
 Xpd    pd    pd_in  vbench 0 sg13g2_buf_1
@@ -60,9 +65,9 @@ Xpd    pd    pd_in  vbench 0 sg13g2_buf_1
 * pulse, so trig and trig_b both pulse as they would on a short stress. The
 * detector's own release takes hundreds of ns, too slow to make short pulses.
 Vinj   inj_in 0 pwl(0 0
-+ {tend4-20n} 0 {tend4-19n} {vdd} {tend4} {vdd} {tend4+1n} 0
-+ {tend5-60n} 0 {tend5-59n} {vdd} {tend5} {vdd} {tend5+1n} 0
-+ {tend6-150n} 0 {tend6-149n} {vdd} {tend6} {vdd} {tend6+1n} 0)
++ {tend1-20n} 0 {tend1-19n} {inj_high} {tend1} {inj_high} {tend1+1n} 0
++ {tend2-60n} 0 {tend2-59n} {inj_high} {tend2} {inj_high} {tend2+1n} 0
++ {tend3-150n} 0 {tend3-149n} {inj_high} {tend3} {inj_high} {tend3+1n} 0)
 Xinj   inj inj_in vbench 0 sg13g2_buf_1
 XMinj  x1.xanalog.trig_b inj 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
@@ -104,7 +109,12 @@ Vtest_f ain_f pad_f 1m
 .control
 save i(vtest_f) v(pd) v(ready) v(x1.trig) v(vbench)
 + v(x1.xanalog.xswitch.gn) v(x1.xanalog.xswitch.gp) v(x1.well)
-tran 2n $&tstop 0 10n
+* At fast the transient stopped with 'timestep too small' at the bench
+* clock buffer on the first step after a clock edge's breakpoint, which
+* it reached with steps of 2.5 to 4 ns, whatever gmin, vntol, reltol or
+* the integration order. With a 1 ns step limit it runs through, at about
+* the same CPU time, since the steps over the edges are shorter anyway.
+tran 2n $&tstop 0 1n
 let tend = time[length(time) - 1]
 if tend < tstop - 1n
   echo "error: the transient stopped at $&tend s"
@@ -128,20 +138,23 @@ if pre_trig > 0.1*supply
 end
 
 * Ends of the pulses
-meas tran trel1 when v(pd)=$&half fall=2
-meas tran trel2 when v(pd)=$&half fall=3
-meas tran trel3 when v(pd)=$&half fall=4
-meas tran trel4 when v(x1.trig)=$&half fall=1
-meas tran trel5 when v(x1.trig)=$&half fall=2
-meas tran trel6 when v(x1.trig)=$&half fall=3
-compose releases values $&trel1 $&trel2 $&trel3 $&trel4 $&trel5 $&trel6
+if pulse_input = 1
+  meas tran trel1 when v(pd)=$&half fall=2
+  meas tran trel2 when v(pd)=$&half fall=3
+  meas tran trel3 when v(pd)=$&half fall=4
+else
+  meas tran trel1 when v(x1.trig)=$&half fall=1
+  meas tran trel2 when v(x1.trig)=$&half fall=2
+  meas tran trel3 when v(x1.trig)=$&half fall=3
+end
+compose releases values $&trel1 $&trel2 $&trel3
 
 * Every pulse must take ready down, or the switch could sit open with
 * ready high.
 let worst_ns = 0
 let worst_ron = 0
 let k = 0
-while k < 6
+while k < 3
   let start = releases[k]
   let tk = 0
   meas tran ready_low find v(ready) at=$&start

@@ -17,9 +17,14 @@ Lavis start-up from VDD = 0 on a fast and a slow supply ramp
 .param tclock  = {tramp + 100n}
 .param trst    = {tclock + 2*tperiod + 2n}
 
-* The sequencer's clock edges on its switched rail need a charge tolerance
-* below the few femtocoulombs of a cell node, as in the wake bench.
-.option chgtol=1e-16
+* The truncation-error test reads each charge as at least chgtol, 10 fC by
+* default, more than the whole swing of a logic node of a few fF, so the
+* test does not see a logic edge. Across sw_ok's edge into the synchroniser
+* the step grew to 0.7 ns until Newton failed and the transient stopped
+* with 'timestep too small'. The stricter truncation-error tolerance of the
+* HBM benches keeps the steps short over every edge, at about the CPU time
+* of the default.
+.option trtol=1
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -67,13 +72,16 @@ set worst_ready = 0
 set worst_trig = -1
 set worst_well = -1
 set worst_clamp = -1
+* The step limit is 1 ns in both cases. With 20 ns on the 10 us ramp the
+* transient stopped at fast with 'timestep too small' at the bench clock
+* buffer, on the first step after a clock edge's breakpoint during the
+* wake-up, as in the pulses bench.
 set ramp = 10n
-set maxstep = 2n
+set maxstep = 1n
 set case = 0
 while $case < 2
   if $case > 0
     set ramp = 10u
-    set maxstep = 20n
     alterparam tramp = $ramp
     reset
   end

@@ -9,9 +9,14 @@ Lavis supply current, power-down and active, clk running
 .param tperiod = 62.5n
 .param tpd_low = {64*tperiod + 2n}
 
-* The sequencer's clock edges on its switched rail need a charge tolerance
-* below the few femtocoulombs of a cell node, as in the wake bench.
-.option chgtol=1e-16
+* The truncation-error test reads each charge as at least chgtol, 10 fC by
+* default, more than the whole swing of a logic node of a few fF, so the
+* test does not see a logic edge. Across sw_ok's edge into the synchroniser
+* the step grew to 0.7 ns until Newton failed and the transient stopped
+* with 'timestep too small'. The stricter truncation-error tolerance of the
+* HBM benches keeps the steps short over every edge, at about the CPU time
+* of the default.
+.option trtol=1
 
 * ----------------------------------------------------------------------------
 * Supplies

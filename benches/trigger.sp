@@ -6,6 +6,14 @@ Lavis detector trigger and release on a slow VDD ramp
 .include ../cells/lavis.sp
 .include converter.sp
 
+* The sequencer is held in reset while VDD rises from 0 V, and its release
+* synchroniser settles as its clear falls with the supply near 0.9 V. With
+* the default truncation-error tolerance some mismatch samples took a step
+* across that settling that Newton could not follow, and the transient
+* stopped with 'timestep too small' at vdd. The stricter tolerance, as in
+* the HBM benches, keeps the steps short there.
+.option trtol=1
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------

@@ -18,11 +18,14 @@ Lavis wake-up from power-down at the worst clock phase
 .csparam trelease = {trelease}
 .csparam tstop    = {tstop}
 
-* The sequencer's clock edges on its switched rail need a charge tolerance
-* below the few femtocoulombs of a cell node. At the default, steps across
-* an edge grew until the device models returned no value and the transient
-* stopped with 'timestep too small'.
-.option chgtol=1e-16
+* The truncation-error test reads each charge as at least chgtol, 10 fC by
+* default, more than the whole swing of a logic node of a few fF, so the
+* test does not see a logic edge. Across sw_ok's edge into the synchroniser
+* the step grew to 0.7 ns until Newton failed and the transient stopped
+* with 'timestep too small'. The stricter truncation-error tolerance of the
+* HBM benches keeps the steps short over every edge, at about the CPU time
+* of the default.
+.option trtol=1
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -255,3 +255,43 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
     benches, and a 1 ns step behind 7.5 uH, where the current rises with a
     time constant of 5 ns anyway. In power-down the sequencer's en floats
     once its rail is cut (0.15 V), so the bench checks en_sw instead.
+18. **Clamp current in the trigger and clamp benches.** Both benches
+    summed the drain currents of XM0 to XM9, ten of the clamp's fifteen
+    devices (the start-up bench had the same fault, note 15). The clamp
+    figures read two thirds of the true current, and the trigger was read
+    where the clamp drew 1.5 mA instead of 1 mA. Fix: both benches sum all
+    fifteen, and tests/test_bench_probes.py checks that every bench that
+    sums the clamp names each of its devices.
+19. **Trigger bench under mismatch.** In the CI run of 6d5fc60, samples 1
+    and 2 at slow stopped with 'timestep too small' at vdd, 0.92 us into
+    the ramp, at the same instant whatever the relative and absolute
+    tolerances, gmin or rshunt. There VDD is near 0.92 V and the
+    sequencer's release synchroniser settles as its clear falls with the
+    supply. Fix: the bench sets trtol=1, as the HBM benches do (about 46 s
+    a run); samples 1 and 2 at slow then give 2.663 to 2.680 V and release
+    at 2.406 to 2.424 V (signoff sim --samples 3, extracted core).
+20. **Charge tolerance removed from the clocked benches.** The wake,
+    pulses, leakage, start-up and supply benches set chgtol=1e-16, which
+    made the wake bench take 6 minutes a corner. Without it the wake bench
+    gave the same figures at tt (626.2 ns, 29.8 ohm) in 2.6 minutes, but
+    the pulses bench then stopped at every corner. The truncation-error
+    test reads each charge as at least chgtol, 10 fC by default, which is
+    more than the whole swing of a logic node of a few fF, so the step
+    grew across sw_ok's edge into the synchroniser to 0.7 ns until Newton
+    failed. Fix: trtol=1 in the five benches, as in the HBM benches. A
+    looser relative tolerance (1e-3) would have cut the wake bench to a
+    third of its time, but it stopped at the first clock edge after the
+    release, so the global 1e-4 stays.
+21. **Stops at a clock edge at fast.** With trtol=1 the pulses bench at
+    fast and the start-up bench's 10 us ramp at fast still stopped with
+    'timestep too small' on the first step after a clock edge's
+    breakpoint, during a wake-up. ngspice names the first node of the
+    netlist that failed its convergence test, the bench clock buffer's
+    inner node, and the buffer alone with the same source and corner runs
+    through, so the failing device is not known. The stop came at the
+    same instant with gmin at 1e-15, vntol at 1e-5, reltol at 1e-3 and the
+    integration order at 2; with a step limit of 1 or 5 ns the run went
+    through. Fix: a 1 ns step limit in the pulses bench and in both
+    start-up cases. The pulses bench is also split by the input it
+    pulses (pd or trig, a parameter of the rows), so its two halves run
+    side by side and each is 7 us long.
