@@ -67,7 +67,9 @@ Itest 0 ain PULSE({-itest} {itest} {tsweep} 0.5n 0.5n {tstep/2 - 0.5n} {tstep})
 set num_threads=1
 save v(pad) v(ain) v(sw_ok)
 let tstop = tsweep + npoint*tstep
-tran 0.5n $&tstop
+* A step limit of 2 ns: against 0.5 ns Ron at tt moved from 51.47 to
+* 51.62 ohm, at two thirds of the CPU time.
+tran 0.5n $&tstop 0 2n
 
 let tend = time[length(time) - 1]
 if tend < tstop - 1n

@@ -88,7 +88,10 @@ Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
 * out.
 .control
 save v(src) v(top) v(pad) v(ain) v(x1.well) v(ready) v(sample) v(vbench)
-tran 0.2n 6.5u
+* A step limit of 1 ns: against 0.2 ns the worst error moved by less than
+* 0.002 LSB at tt, slow and fast. With 2 ns the run at slow stopped with
+* 'timestep too small' at sw_ok's edge into the synchroniser.
+tran 0.2n 6.5u 0 1n
 let tend = time[length(time) - 1]
 if tend < 6.499u
   echo "error: the transient stopped at $&tend s"

@@ -68,7 +68,9 @@ save v(vdd) v(x1.trig)
 * The macro starts with every node at 0 V, as after a long time without
 * supply. With VDD at zero no device conducts and most internal nodes have
 * no DC path, so an operating point would rest on gmin alone.
-tran 1n 8u 0 2n uic
+* A step limit of 10 ns moves the ramp by 10 mV a step; against a 2 ns
+* limit the trigger and release moved by less than 1 mV at each corner.
+tran 1n 8u 0 10n uic
 
 let iclamp = @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm1.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm2.nsg13_hv_nmos[ids]

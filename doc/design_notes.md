@@ -295,3 +295,19 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
     start-up cases. The pulses bench is also split by the input it
     pulses (pd or trig, a parameter of the rows), so its two halves run
     side by side and each is 7 us long.
+22. **CI time.** The CI run of 6d5fc60 took 67 minutes against the 30
+    planned. Timed one bench at a time with `signoff sim` at tt, eight
+    side by side, a whole-macro run costs about a minute a simulated
+    microsecond, and the step count, not the step limit, sets it in the
+    clocked benches: the sequencer's edges take a few hundred steps a
+    clock period. Where a step limit ruled, it was raised and the figure
+    compared: trigger from 2 to 10 ns (trigger and release moved by less
+    than 1 mV, all 63 runs gave both figures), system from 0.2 to 1 ns
+    (worst error moved by less than 0.002 LSB at each corner; at 2 ns the
+    run at slow stopped with 'timestep too small' as sw_ok rose, the same
+    edge as in note 20), ron from
+    0.5 to 2 ns (51.47 to 51.62 ohm at tt, 444.9 to 446.4 ohm at slow).
+    The pulses bench's pulses come 20 clock periods apart instead of 24,
+    which cuts each run from 7 to 6 us. The frozen switch copy in the wake
+    and pulses benches costs a quarter of their time (3676 against 2792
+    equations) and stays, since the frozen-gate Ron needs it.
