@@ -101,12 +101,20 @@ signoff: netlist layout
 	cat signoff/pending; \
 	exit $$status
 
+# The project's tests take one core for about a minute, so they run beside
+# the sign-off and print once it is done.
 test:
 	rm -rf build
 	$(MAKE) netlist
 	$(MAKE) layout
-	$(MAKE) check
-	$(MAKE) signoff
+	@mkdir -p build/logs; \
+	( $(MAKE) check > build/logs/check.log 2>&1; echo $$? > build/logs/check.rc ) & \
+	status=0; $(MAKE) signoff || status=1; \
+	wait; \
+	echo "make check"; \
+	cat build/logs/check.log; \
+	test "$$(cat build/logs/check.rc)" = 0 || status=1; \
+	exit $$status
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
 # Each bench's table lands in build/crossings/BENCH/spec/table.md.

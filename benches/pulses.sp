@@ -10,18 +10,18 @@ Lavis wake-up after short pd and trig pulses
 * Timing
 * ----------------------------------------------------------------------------
 
-* The macro wakes once, then takes pulses of 20, 60 and 150 ns on one
-* input: pd where the row gives pulse_input = 1, trig where it gives 2,
-* so that the two inputs run side by side. Each pulse ends 2, 20 or 40 ns
-* after a rising clk edge. With the wake time of 840 ns at slow, each
-* starts once ready has been high for at least 280 ns, and the run ends
-* 370 ns after the last ready.
+* The macro wakes once, with pd falling 2 ns after the fourth rising clk
+* edge, then takes pulses of 20, 60 and 150 ns on one input: pd where the
+* row gives pulse_input = 1, trig where it gives 2, so that the two inputs
+* run side by side. Each pulse ends 2, 20 or 40 ns after a rising clk edge.
+* With the wake time of 840 ns at slow, each starts once ready has been
+* high for at least 280 ns, and the run ends 370 ns after the last ready.
 .param tperiod  = 62.5n
-.param trelease = {16*tperiod + 2n}
-.param tend1    = {36*tperiod + 2n}
-.param tend2    = {56*tperiod + 20n}
-.param tend3    = {76*tperiod + 40n}
-.param tstop    = {96*tperiod}
+.param trelease = {4*tperiod + 2n}
+.param tend1    = {24*tperiod + 2n}
+.param tend2    = {44*tperiod + 20n}
+.param tend3    = {64*tperiod + 40n}
+.param tstop    = {84*tperiod}
 .param pd_high  = {vdd*(2 - pulse_input)}
 .param inj_high = {vdd*(pulse_input - 1)}
 .csparam tend1  = {tend1}

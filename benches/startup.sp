@@ -72,12 +72,13 @@ set worst_ready = 0
 set worst_trig = -1
 set worst_well = -1
 set worst_clamp = -1
-* The step limit is 1 ns in both cases. With 20 ns on the 10 us ramp the
+* The step limit is 5 ns in both cases. With 20 ns on the 10 us ramp the
 * transient stopped at fast with 'timestep too small' at the bench clock
 * buffer, on the first step after a clock edge's breakpoint during the
-* wake-up, as in the pulses bench.
+* wake-up, as in the pulses bench. With 5 ns every corner runs through and
+* gives the figures of a 1 ns limit to 0.1 ns, at about half the CPU time.
 set ramp = 10n
-set maxstep = 1n
+set maxstep = 5n
 set case = 0
 while $case < 2
   if $case > 0

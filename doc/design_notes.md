@@ -311,3 +311,16 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
     which cuts each run from 7 to 6 us. The frozen switch copy in the wake
     and pulses benches costs a quarter of their time (3676 against 2792
     equations) and stays, since the frozen-gate Ron needs it.
+23. **CI time, second cut.** Timed by hand at tt on the pulses bench with
+    pd pulses (ngspice alone, one thread, five runs side by side): 660 s
+    as it stood, 502 s without the frozen switch copy and 534 s with a
+    truncation-error tolerance of 3. With 3 the trig pulses stopped with
+    'timestep too small' at slow and at fast (signoff sim), so the
+    tolerance stays at 1. The first wake-up now starts 4 clock periods in
+    instead of 16, which cuts each run from 6 to 5.25 us (pd pulses at
+    slow and fast gave the figures of the longer run, 840.8 and 669.7 ns).
+    The start-up bench's step limit went from 1 to 5 ns, where note 21
+    found it runs through: all three corners gave the figures of the 1 ns
+    limit to 0.1 ns (816.5 ns at slow) and tt and fast ran in 3 to 4.5
+    minutes instead of about 8. The project's tests run beside the
+    sign-off instead of before it.
