@@ -10,7 +10,9 @@ Lavis human-body model, 2 kV into the pad, power-down and unpowered
 * The clamp switches in the decaying current of the zap's tail, and the
 * wake-up runs with the pad held just below vdd. With the default
 * truncation error tolerance, or with 3, both stopped with 'timestep too
-* small' at some corner.
+* small' at some corner. 2 would be faster, but at slow it moved the VDD
+* peak of the awake cases from 3.393 to 3.339 V and the protected-node peak
+* of the power-down cases from 2.154 to 2.390 V, so the stricter 1 stays.
 * Newton's current test at vdd sums the leakage of the clamp and the pad
 * diodes, 9 mm of device width, and could not be met to the default 1 pA
 * in the tail of a zap. 100 pA is far below every current measured here.

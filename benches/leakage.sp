@@ -15,9 +15,10 @@ Lavis input leakage of the awake macro
 * test does not see a logic edge. Across sw_ok's edge into the synchroniser
 * the step grew to 0.7 ns until Newton failed and the transient stopped
 * with 'timestep too small'. The stricter truncation-error tolerance of the
-* HBM benches keeps the steps short over every edge, at about the CPU time
-* of the default.
-.option trtol=1
+* HBM benches keeps the steps short over every edge. At the default
+* tolerance the run stopped at tt and at slow.
+* 2 gives the figures of 1 at every corner.
+.option trtol=2
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -14,14 +14,17 @@ Lavis wake-up after short pd and trig pulses
 * edge, then takes pulses of 20, 60 and 150 ns on one input: pd where the
 * row gives pulse_input = 1, trig where it gives 2, so that the two inputs
 * run side by side. Each pulse ends 2, 20 or 40 ns after a rising clk edge.
-* With the wake time of 840 ns at slow, each starts once ready has been
-* high for at least 280 ns, and the run ends 370 ns after the last ready.
+* Each pulse starts, and the run ends, at least 40 ns after ready would
+* rise on a wake-up of the whole 1000 ns allowed, so a slow wake-up still
+* gives its figure. With the wake-up times of the slow corner (879 ns from
+* power-down, 841 ns after a pulse) ready has been high for at least 160 ns
+* before each pulse.
 .param tperiod  = 62.5n
 .param trelease = {4*tperiod + 2n}
-.param tend1    = {24*tperiod + 2n}
-.param tend2    = {44*tperiod + 20n}
-.param tend3    = {64*tperiod + 40n}
-.param tstop    = {84*tperiod}
+.param tend1    = {21*tperiod + 2n}
+.param tend2    = {39*tperiod + 20n}
+.param tend3    = {58*tperiod + 40n}
+.param tstop    = {76*tperiod}
 .param pd_high  = {vdd*(2 - pulse_input)}
 .param inj_high = {vdd*(pulse_input - 1)}
 .csparam tend1  = {tend1}
@@ -32,10 +35,11 @@ Lavis wake-up after short pd and trig pulses
 * default, more than the whole swing of a logic node of a few fF, so the
 * test does not see a logic edge. Across sw_ok's edge into the synchroniser
 * the step grew to 0.7 ns until Newton failed and the transient stopped
-* with 'timestep too small'. The stricter truncation-error tolerance of the
-* HBM benches keeps the steps short over every edge, at about the CPU time
-* of the default.
-.option trtol=1
+* with 'timestep too small'. A stricter truncation-error tolerance keeps
+* the steps short over every edge. With 3 the trig pulses stopped at slow
+* and at fast; 2 gives the figures of 1 at every corner, to 0.01 ns and
+* 0.01 ohm, with 17 percent fewer Newton iterations at tt.
+.option trtol=2
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -46,7 +50,6 @@ Lavis wake-up after short pd and trig pulses
 * operating point at slow.
 Vdd    vdd    0 pwl(0 0 50n {vdd})
 Vbench vbench 0 pwl(0 0 50n {vdd})
-Vcopy  vcopy  0 dc {vdd} pwl(0 0 50n {vdd})
 
 * ----------------------------------------------------------------------------
 * Logic inputs through kit buffers
@@ -70,7 +73,6 @@ Vinj   inj_in 0 pwl(0 0
 + {tend2-60n} 0 {tend2-59n} {inj_high} {tend2} {inj_high} {tend2+1n} 0
 + {tend3-150n} 0 {tend3-149n} {inj_high} {tend3} {inj_high} {tend3+1n} 0)
 Xinj   inj inj_in vbench 0 sg13g2_buf_1
-XMinj  x1.xanalog.trig_b inj 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
 * The CDAC stays cleared, so its top plate has a DC path.
 Vlow    tie_low    0 0
@@ -85,16 +87,26 @@ Xclrhi  clear_high tie_low vbench 0 sg13g2_buf_1
 Vsrc   src 0 pwl(0 0 50n {0.57*vdd})
 Rsrc   src pad 1k
 
+* The deck holds two circuits. The transient runs the macro (frozen = 0);
+* the control block then sets frozen = 1 and reloads the deck, and the DC
+* sweeps run on the frozen copy of the switch alone. Neither circuit's
+* devices are then evaluated in the other's analysis: the copy cost a
+* quarter of the transient's time, and the macro every point of each sweep.
+.param frozen = 0
+
+.if (frozen == 0)
 X1     pad ain vdd 0 pd clk rst_n ready lavis
 Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
+XMinj  x1.xanalog.trig_b inj 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 
+.else
 * ----------------------------------------------------------------------------
 * Frozen copy of the switch
 * ----------------------------------------------------------------------------
 
-* After the transient, the gate and well voltages taken at each rise of
-* ready are forced onto a second switch, whose Ron is then swept from 0 V to
-* VDD. During the transient the copy is held open with its well at vcopy.
+* The gate and well voltages taken at each rise of ready are forced onto a
+* copy of the switch, whose Ron is then swept from 0 V to VDD.
+Vcopy   vcopy      0 {vdd}
 Xfrozen pad_f ain_f vcopy 0 vcopy trig_f well_f ok_f lavis_switch
 Vtrig_f trig_f     0 0
 Vgn_f   xfrozen.gn 0 0
@@ -102,13 +114,14 @@ Vgp_f   xfrozen.gp 0 {vdd}
 Vwell_f well_f     0 {vdd}
 Vpad_f  pad_f      0 0
 Vtest_f ain_f pad_f 1m
+.endif
 
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
 
 .control
-save i(vtest_f) v(pd) v(ready) v(x1.trig) v(vbench)
+save v(pd) v(ready) v(x1.trig) v(vbench)
 + v(x1.xanalog.xswitch.gn) v(x1.xanalog.xswitch.gp) v(x1.well)
 * At fast the transient stopped with 'timestep too small' at the bench
 * clock buffer on the first step after a clock edge's breakpoint, which
@@ -153,7 +166,9 @@ compose releases values $&trel1 $&trel2 $&trel3
 * Every pulse must take ready down, or the switch could sit open with
 * ready high.
 let worst_ns = 0
-let worst_ron = 0
+let gns = vector(3)
+let gps = vector(3)
+let wells = vector(3)
 let k = 0
 while k < 3
   let start = releases[k]
@@ -171,10 +186,26 @@ while k < 3
   meas tran gn_k find v(x1.xanalog.xswitch.gn) at=$&tk
   meas tran gp_k find v(x1.xanalog.xswitch.gp) at=$&tk
   meas tran well_k find v(x1.well) at=$&tk
+  let gns[k] = gn_k
+  let gps[k] = gp_k
+  let wells[k] = well_k
   let delay_ns = (tk - start)*1e9
+  echo "pulse $&k to ready $&delay_ns ns"
   if delay_ns > worst_ns
     let worst_ns = delay_ns
   end
+  let k = k + 1
+end
+
+* Ron of the frozen copy at each rise of ready
+alterparam frozen = 1
+reset
+let worst_ron = 0
+let k = 0
+while k < 3
+  let gn_k = gns[k]
+  let gp_k = gps[k]
+  let well_k = wells[k]
   alter vgn_f dc = $&gn_k
   alter vgp_f dc = $&gp_k
   alter vwell_f dc = $&well_k
@@ -184,7 +215,7 @@ while k < 3
   set ron_value = $&ron_dc
   setplot tran1
   let ron_k = $ron_value
-  echo "pulse $&k to ready $&delay_ns ns, Ron at ready $&ron_k ohm"
+  echo "pulse $&k: Ron at ready $&ron_k ohm"
   if ron_k > worst_ron
     let worst_ron = ron_k
   end

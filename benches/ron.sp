@@ -67,9 +67,10 @@ Itest 0 ain PULSE({-itest} {itest} {tsweep} 0.5n 0.5n {tstep/2 - 0.5n} {tstep})
 set num_threads=1
 save v(pad) v(ain) v(sw_ok)
 let tstop = tsweep + npoint*tstep
-* A step limit of 2 ns: against 0.5 ns Ron at tt moved from 51.47 to
-* 51.62 ohm, at two thirds of the CPU time.
-tran 0.5n $&tstop 0 2n
+* A step limit of 5 ns: Ron at tt read 51.47 ohm with 0.5 ns, 51.62 ohm
+* with 2 ns and 51.67 ohm with 5 ns, and 446.4 and 446.3 ohm at slow with
+* 2 and 5 ns; 5 ns takes 15 percent less CPU time than 2 ns.
+tran 0.5n $&tstop 0 5n
 
 let tend = time[length(time) - 1]
 if tend < tstop - 1n

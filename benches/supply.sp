@@ -7,15 +7,16 @@ Lavis supply current, power-down and active, clk running
 .include converter.sp
 
 .param tperiod = 62.5n
-.param tpd_low = {64*tperiod + 2n}
+.param tpd_low = {32*tperiod + 2n}
 
 * The truncation-error test reads each charge as at least chgtol, 10 fC by
 * default, more than the whole swing of a logic node of a few fF, so the
 * test does not see a logic edge. Across sw_ok's edge into the synchroniser
 * the step grew to 0.7 ns until Newton failed and the transient stopped
 * with 'timestep too small'. The stricter truncation-error tolerance of the
-* HBM benches keeps the steps short over every edge, at about the CPU time
-* of the default.
+* HBM benches keeps the steps short over every edge. At the default
+* tolerance the power-down current at tt read 55.0 nA against 58.1 nA, as
+* the averages need the steps over the edges.
 .option trtol=1
 
 * ----------------------------------------------------------------------------
@@ -64,26 +65,30 @@ Xconv  ain top vconv 0 sample clear_low clear_high lavis_converter
 * Measurement
 * ----------------------------------------------------------------------------
 
-* Power-down window 2 us to pd release, active window from 2 us after it.
+* Power-down window from 1 us to the pd release at 2 us, active window from
+* 1 us after it, which is 0.4 us after ready rises at tt. Against windows of
+* 2 us starting 2 us after power-up and 1.4 us after ready, the power-down
+* current read 3 percent higher and the active current 0.5 percent higher
+* at tt (signoff run folder rerun by hand), as the leakage still settles.
 .control
 save i(Vdd) v(ready) v(x1.vseq) v(vbench)
-tran 1n 8u
+tran 1n 4u
 let tend = time[length(time) - 1]
-if tend < 7.999u
+if tend < 3.999u
   echo "error: the transient stopped at $&tend s"
   quit 1
 end
-meas tran ipd    avg i(Vdd) from=2u to=4u
+meas tran ipd    avg i(Vdd) from=1u to=2u
 meas tran tready when v(ready)=0.6 rise=1
-meas tran iact   avg i(Vdd) from=6u to=8u
-meas tran vseq_pd  avg v(x1.vseq) from=2u to=4u
-meas tran vseq_act avg v(x1.vseq) from=6u to=8u
+meas tran iact   avg i(Vdd) from=3u to=4u
+meas tran vseq_pd  avg v(x1.vseq) from=1u to=2u
+meas tran vseq_act avg v(x1.vseq) from=3u to=4u
 echo "sequencer rail: $&vseq_pd V in power-down, $&vseq_act V active"
 if vseq_pd > 0.1*v(vbench)[length(time) - 1] or vseq_act < 0.9*v(vbench)[length(time) - 1]
   echo "error: the sequencer's rail was not cut in power-down or not up when active"
   quit 1
 end
-if tready > 6u
+if tready > 3u
   echo "error: ready rose after the active window opened"
   quit 1
 end

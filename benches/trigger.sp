@@ -10,9 +10,10 @@ Lavis detector trigger and release on a slow VDD ramp
 * synchroniser settles as its clear falls with the supply near 0.9 V. With
 * the default truncation-error tolerance some mismatch samples took a step
 * across that settling that Newton could not follow, and the transient
-* stopped with 'timestep too small' at vdd. The stricter tolerance, as in
-* the HBM benches, keeps the steps short there.
-.option trtol=1
+* stopped with 'timestep too small' at vdd. A stricter tolerance keeps the
+* steps short there: with 2 all 63 nominal and mismatch runs gave the
+* figures of 1 to 0.2 mV.
+.option trtol=2
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -68,9 +69,10 @@ save v(vdd) v(x1.trig)
 * The macro starts with every node at 0 V, as after a long time without
 * supply. With VDD at zero no device conducts and most internal nodes have
 * no DC path, so an operating point would rest on gmin alone.
-* A step limit of 10 ns moves the ramp by 10 mV a step; against a 2 ns
-* limit the trigger and release moved by less than 1 mV at each corner.
-tran 1n 8u 0 10n uic
+* A step limit of 50 ns moves the ramp by 50 mV a step; the trigger and
+* release are interpolated between steps and moved by less than 1 mV against
+* a 2 ns limit and by less than 0.2 mV against 10 ns, at each corner.
+tran 1n 8u 0 50n uic
 
 let iclamp = @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids]
 + + @n.x1.xanalog.xclamp.xm1.nsg13_hv_nmos[ids] + @n.x1.xanalog.xclamp.xm2.nsg13_hv_nmos[ids]

@@ -186,7 +186,7 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-10
      - The decks' own measurements had no known-answer tests.
      - moderate
-     - tests/test_bench_measures.py runs the ron, settle, kickback and system decks on ideal stand-ins in tests/cases/measures. It found that the kickback and system decks printed no figure but exited 0 on a missing node or a missing ready, and both decks now fail. The wake deck's time to ready, header turn-on, clear release and frozen-gate Ron are checked on an ideal macro whose switch conducts in proportion to its gate (1000 ohm expected at ready), and the deck fails when ready never rises.
+     - tests/test_bench_measures.py runs the ron, settle, kickback and system decks on ideal stand-ins in tests/cases/measures. It found that the kickback and system decks printed no figure but exited 0 on a missing node or a missing ready, and both decks now fail. The wake deck's time to ready, header turn-on, clear release and frozen-gate Ron are checked on an ideal macro whose switch conducts in proportion to its gate (1000 ohm expected at ready), and the deck fails when ready never rises. The pulses deck's worst time to ready and worst frozen-gate Ron over its three pulses are checked on two ideal macros, one with the worst delay first and the worst Ron second, the other with the worst Ron first and the worst delay last (500 ns and 2000 ohm expected in both), and the deck fails when ready never rises.
      - make check
    * - FR-11
      - This record described work done by people.

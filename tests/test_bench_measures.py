@@ -33,7 +33,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 # Harness
 # ----------------------------------------------------------------------------
 
-def run_deck(tmp_path, bench, stub, vdd=1.2):
+def run_deck(tmp_path, bench, stub, vdd=1.2, params=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     if not STDCELLS.is_file():
@@ -52,7 +52,7 @@ def run_deck(tmp_path, bench, stub, vdd=1.2):
         ".option method=gear reltol=1e-4",
         ".temp 27",
         f".param vdd={vdd}",
-    ])
+    ] + [f".param {name}={value}" for name, value in (params or {}).items()])
     (tmp_path / "run.sp").write_text(f"{title}\n{header}\n{body}")
     (tmp_path / ".spiceinit").write_text(
         "".join(f"osdi {OSDI / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
@@ -171,5 +171,25 @@ def test_wake_freezes_the_gates_at_ready(tmp_path):
 
 def test_wake_fails_when_ready_never_rises(tmp_path):
     result, figures = run_deck(tmp_path, "wake", "wake_never.sp")
+    assert result.returncode != 0
+    assert "ron_at_ready_ohm" not in figures
+
+
+# ----------------------------------------------------------------------------
+# pulses: worst time to ready and worst frozen Ron over three pulses
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("stub, ready_ns, ron_ohm", [
+    ("pulses_first.sp", 500, 2000),
+    ("pulses_last.sp", 500, 2000),
+])
+def test_pulses_takes_the_worst_of_three(tmp_path, stub, ready_ns, ron_ohm):
+    figures = figure(tmp_path, "pulses", stub, "ron_at_ready_ohm", params={"pulse_input": 1})
+    assert figures["ready_ns"] == pytest.approx(ready_ns, abs=2)
+    assert figures["ron_at_ready_ohm"] == pytest.approx(ron_ohm, rel=0.02)
+
+
+def test_pulses_fails_when_ready_never_rises(tmp_path):
+    result, figures = run_deck(tmp_path, "pulses", "wake_never.sp", params={"pulse_input": 1})
     assert result.returncode != 0
     assert "ron_at_ready_ohm" not in figures

@@ -324,3 +324,62 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
     limit to 0.1 ns (816.5 ns at slow) and tt and fast ran in 3 to 4.5
     minutes instead of about 8. The project's tests run beside the
     sign-off instead of before it.
+24. **CI time, third cut.** The CI run of feee3b7 took 2437 s (41
+    minutes). From the times of its run folders, its benches took 304
+    CPU-minutes on 8 cores: pulses 90, trigger 33, hbm 31, ron 30, hbm_neg
+    26, startup 21, supply 16, system 16, wake 13, hbm_idle 11, leakage 8,
+    hbm_neg_idle 6, the rest 6. signoff starts the runs in the order of the
+    rows that need them, the specification's first, so pulses started at
+    22 minutes and ended the run. ngspice's own count for the wake bench at
+    tt gives 89 percent of the time to device evaluation, over 667
+    transistors in the macro, half of them in the sequencer. Changes, each
+    compared bench by bench with `signoff sim` on the extracted core:
+    - The frozen switch copy of the wake and pulses benches is a second
+      circuit of the same deck, selected by a parameter and loaded after
+      the transient, so the transient no longer evaluates it and the DC
+      sweeps no longer evaluate the macro (24 percent of the pulses bench's
+      time). The wake figures at every corner are unchanged to the last
+      printed digit.
+    - The pulses end 18 and 19 clock periods apart instead of 20, the first
+      3 periods earlier, and the run ends 18 periods after the last pulse
+      (4.75 us instead of 5.25 us); each pulse still starts 40 ns or more
+      after a wake-up of the whole 1000 ns would end.
+    - Truncation-error tolerance: 2 instead of 1 in the pulses bench (17
+      percent fewer Newton iterations at tt, the same figures at every
+      corner), and the default in the wake bench (37 percent fewer, the
+      same figures to 0.01 ns and 0.01 ohm). At the default the start-up
+      bench stopped at slow and the leakage bench at tt and slow, and the
+      supply bench's power-down current read 5 percent lower, so they keep
+      a stricter one: 2 in start-up, leakage, trigger (all 63 runs) and the
+      two negative HBM benches, which gave their figures of 1 to 0.2 mV, and
+      1 in the supply bench. In the two positive HBM benches 2 moved the
+      VDD peak at slow from 3.393 to 3.339 V and the power-down cases'
+      protected-node peak at slow from 2.154 to 2.390 V: the tail of the
+      zap, where the detector releases and fires again, depends on the step
+      control, so they keep 1.
+    - The supply bench averages 1 us windows, power-down from 1 us and
+      active 1 us after the pd release, instead of 2 us windows from 2 us,
+      and stops at 4 us instead of 8 us. At tt the power-down current reads
+      58.1 nA instead of 56.4 nA and the active current 0.0641 uA instead of
+      0.0638 uA, as the leakage still settles; 85 C reads 319.7 nA against
+      318.1 nA.
+    - The trigger bench's step limit went from 10 to 50 ns. Over the 63
+      nominal and mismatch runs every run gave both figures, and the worst
+      were 2.6850 V (trigger, slow, sample 19) and 1.5379 V (release, fast,
+      sample 4), as before.
+    - The ron bench's step limit went from 2 to 5 ns (15 percent less CPU
+      time; 51.67 against 51.62 ohm at tt, 446.3 against 446.4 ohm at
+      slow). All 63 runs gave a figure, the worst 454.7 ohm (slow, sample
+      4).
+    - The project's rows that need the longest runs, pulses and start-up,
+      come first among the project's rows.
+    Tried and not kept: gating the pulses bench's clock with ready (5
+    percent less time, as the source's breakpoints stay), a clock from a
+    behavioural source without breakpoints (no faster), stopping the HBM
+    clock source at 1.25 us in the awake case (no faster), the KLU solver
+    (5 percent), a ron bench test current of 10 ns per point instead of 20
+    ns (Ron read 7 percent low, as ain had not settled), a relative
+    tolerance of 3e-4 (the trig pulses at slow and three HBM runs stopped
+    with 'timestep too small'; the wake bench ran through with the same
+    figures) and a truncation-error tolerance of 3 in the pulses bench (the
+    trig pulses stopped at slow and at fast).
