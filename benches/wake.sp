@@ -18,9 +18,14 @@ Lavis wake-up from power-down at the worst clock phase
 .csparam trelease = {trelease}
 .csparam tstop    = {tstop}
 
-* The bench runs at the default truncation-error tolerance. With trtol=1,
-* which the pulses bench needs, it gave the same figures at every corner to
-* 0.01 ns and 0.01 ohm, with 58 percent more Newton iterations at tt.
+* The truncation-error test reads each charge as at least chgtol, 10 fC by
+* default, more than the whole swing of a logic node of a few fF, so the
+* test does not see a logic edge. A stricter truncation-error tolerance
+* keeps the steps short over every edge. At the default the bench gave the
+* figures of trtol=1 at tt, slow and fast to 0.01 ns and 0.01 ohm, with 37
+* percent fewer Newton iterations at tt, but stopped with 'timestep too
+* small' at the crossings slow_high and slow_rc_fast, where 1 runs through.
+.option trtol=1
 
 * ----------------------------------------------------------------------------
 * Supplies

@@ -54,40 +54,50 @@ The macro's ports are listed below.
 ## 2 Results
 
 The core (detector, switch and gating) runs as its extracted layout in every
-bench of signoff/lavis.toml, and the pad diodes and clamp as schematics with
-their stated resistances. The figures below come from the CI run of commit
-6d5fc60 on a clean clone (`bash .ci/run`), read from the logs of its
-`signoff run signoff/lavis.toml`, unless the row names another run. Corners
-are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C).
+bench of signoff/lavis.toml, and the pad diodes, the clamp and the kit's
+standard cells as netlists, the first two with their stated resistances.
+signoff marks every row "on the schematic" for that reason; each run's
+cells.spice holds the three core blocks as "extracted by Magic". The
+figures below come from the CI run of commit 1c67310 on a clean clone
+(`bash .ci/run` with an empty HOME), read from build/signoff/lavis/spec/
+values.csv of its `signoff run signoff/lavis.toml`, unless the row names
+another run. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and
+fast (ff, 1.32 V, 85 C).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| ron, at VDD = 1.08 V | at most 1000 ohm | 51.5 | 445 | 20.2 | met |
+| ron, at VDD = 1.08 V | at most 1000 ohm | 51.7 | 446 | 20.3 | met |
+| ron_mismatch, 20 samples a corner | at most 1000 ohm | 52.2 | 455 | 20.4 | met |
 | settle | at most 0.5 LSB (0.3 aimed at) | 0.134 | 0.263 | 0.178 | met |
-| kickback_forward | at most 0.3 V (0.2 aimed at) | 0.095 | 0.074 | 0.133 | met |
-| input_leakage (project) | at most 100 nA | 6.07 | 0.88 | 79.9 | met |
+| kickback_forward | at most 0.3 V (0.2 aimed at) | 0.096 | 0.074 | 0.133 | met |
+| input_leakage (project) | at most 100 nA | 6.07 | 0.88 | 79.9 | met, 20 percent margin at fast |
 | trigger, release | 1.5 to 3.0 V, at least 1.45 V | 2.36, 2.05 | 2.67, 2.41 | 1.94, 1.57 | met |
-| clamp_dc, clamp_ramp at 1.32 V, 85 C | at most 10 uA | 0.005, 0.33 | 0.001, 0.075 | 0.026, 2.30 | met |
+| trigger_mismatch, release_mismatch (worst sample) | as above | 2.38, 2.03 | 2.69, 2.40 | 1.92, 1.54 | met |
+| clamp_dc, clamp_ramp at 1.32 V, 85 C | at most 10 uA | 0.008, 0.50 | 0.002, 0.11 | 0.039, 3.45 | met |
 | wake_time | at most 1000 ns | 626 | 879 | 563 | met |
-| wake_ron | at most 1000 ohm | see below | see below | see below | the CI run's figures were wrong, see below |
+| wake_ron | at most 1000 ohm | 29.8 | 502 | 11.7 | met |
+| pulse_wake_time, pulse_wake_ron (project) | 1000 ns, 1000 ohm | 626, 29.8 | 841, 502 | 670, 11.7 | met |
 | startup_ready (project) | at most 1000 ns | 564 | 817 | 563 | met; trig, well and clamp current settle at every corner |
-| idd_active, idd_powerdown | 2 uA, 200 nA | 0.064 uA, 58.0 nA | | | met |
-| function | at most 0.5 LSB | 0.019 | 0.028 | 0.292 | met |
-| hbm_node_peak, awake and mid-wake | at most 2.5 V | 4.58 | 4.26 | 4.70 (signoff sim, after the run) | not met, pending |
-| hbm_vdd_peak (project) | at most 3.3 V | 2.90 | 3.47 | 2.96 (signoff sim, after the run) | not met at slow, pending |
-| hbm_negative_node_min (stretch) | at least -0.5 V | -0.97 | -1.01 | | not met |
+| idd_active, idd_powerdown | 2 uA, 200 nA | 0.064 uA, 58.1 nA | | | met |
+| function | at most 0.5 LSB | 0.020 | 0.028 | 0.292 | met |
+| hbm_idle_node_peak (project) | at most 2.5 V | 2.03 | 2.15 | 1.37 | met, see below |
+| hbm_node_peak, awake and mid-wake | at most 2.5 V | 4.58 | 4.26 | 4.70 | not met, pending |
+| hbm_vdd_peak, hbm_idle_vdd_peak (project) | at most 3.3 V | 2.90, 2.91 | 3.39, 3.40 | 2.96, 2.97 | not met at slow, pending |
+| hbm_oxide, hbm_idle_oxide (project) | at most 2.5 V | 3.17, 3.07 | 3.40, 3.40 | 3.26, 3.14 | not met, pending |
+| hbm_neg_oxide, hbm_neg_idle_oxide (project) | at most 2.5 V | 2.03, 2.07 | 2.00, 2.01 | 2.07, 2.18 | met |
+| hbm_negative_node_min, hbm_neg_idle_node_min (stretch) | at least -0.5 V | -0.97, -0.89 | -1.01, -0.87 | -0.93, -0.86 | not met |
+| idd_powerdown_hot (stretch) | at most 50 nA | 320 nA at 85 C | | | not met |
 
-In that CI run the wake bench gave a frozen-gate Ron of 998, 64280 and
-6846 ohm. The bench had started to ramp its supplies from 0 V, and the
-frozen copy of the switch took its supply's value at time zero in the DC
-sweep, so its selector drove the ain shunt. After the fix (the copy's
-supply keeps VDD as its DC value) `signoff sim` gave 502 ohm at slow and
-11.7 ohm at fast. The same run stopped the HBM benches at fast on the zap's
-first time point, and its power-down cases failed their own check on the
-sequencer's en, which floats once its rail is cut. Both are changed since
-(section 5). The drawn switch gives 27.8, 446.5 and 11.0 ohm alone
-(signoff/lavis_switch.toml), and the extracted detector's release is at
-least 1.526 V over 20 mismatch samples at fast.
+Against the schematic targets of the plan's section 4, kept as margins,
+these rows hold with less: settle (0.26 LSB at slow against 0.1),
+kickback_forward (0.133 V at fast against 0.1), trigger at slow (2.67 V,
+2.69 V in the worst mismatch sample, against 2.6), clamp_ramp at fast
+(3.45 uA against 1), wake_time at slow (879 ns against 800) and
+hbm_idle_node_peak (2.15 V against 1.2). input_leakage keeps 20 percent of
+its limit at fast. In the same CI run the block configurations gave 446.5
+ohm for the drawn switch alone at worst (signoff/lavis_switch.toml), 2.645
+V for the drawn detector's trigger at worst and 0.77 ns for the gating's
+stop delay.
 
 Compact models have no oxide breakdown, snapback or thermal failure, so
 these benches show that the converter's gate is isolated from the pad, not
@@ -97,20 +107,31 @@ capacitance only.
 
 The awake HBM cases fail because the switch's pad-facing sense is thick
 oxide and reacts too late to the 10 ps edge, while the pad starts at VDD.
-The edge of the zap now leaves VDD under 3.0 V, but at slow the tail of the
-zap charges the floating VDD again after the detector has released, past
-the detector's static trigger, so the VDD-peak rows and the thin-oxide rows
-stay pending. Two stretch rows are not met: idd_powerdown_hot (319 nA at
-85 C, of which the detector draws 288 nA) and hbm_neg_idle_node_min (about
--0.89 V).
+The edge of the zap leaves VDD under 3.0 V, but at slow the tail of the zap
+charges the floating VDD again after the detector has released, past the
+detector's static trigger, so the VDD-peak rows and the thin-oxide rows
+stay pending. The tail depends on the step control: with a looser
+truncation-error tolerance (2 instead of 1, `signoff sim`, design note
+24) the VDD peak at slow read 3.34 V and the power-down cases'
+protected-node peak at slow 2.39 V instead of 2.15 V, so the positive HBM
+benches keep the stricter tolerance, and hbm_idle_node_peak holds with less
+margin than the table shows. idd_powerdown_hot is a stretch row; the
+detector draws 288 nA of it.
 
-The crossings (`make crossings`) ran on commit a121838, before the
-detector was redrawn and the header added, on the schematic core. ron
-(453 ohm worst), settle (0.32 LSB worst, at fast_rc_slow), clamp and
-trigger were met. release missed at fast_rc_slow (1.38 V against 1.45 V),
-kickback gave no figure at slow_rc_fast and supply none at slow_high
-('timestep too small'), and idd_powerdown_hot reached 2171 nA at
-fast_rc_slow. They have not been run on the drawn core.
+The crossings (`make crossings`, outside CI) ran on commit 1c67310 with
+the extracted core: slow process at 1.32 V and -40 C (slow_high), fast
+process at 1.08 V and 85 C (fast_low), and each with resistors and
+capacitors at the opposite extreme (slow_rc_fast, fast_rc_slow). ron (451
+ohm worst, slow_rc_fast), settle (0.312 LSB worst, fast_rc_slow, above the
+0.3 aimed at), kickback_forward (0.138 V), trigger (1.86 to 2.75 V) and
+clamp (3.45 uA) were met. release missed at fast_rc_slow (1.42 V against
+1.45 V). The supply rows, which the specification sets at typical only,
+read 2.27 uA active and 1923 nA in power-down at fast_rc_slow and 1432 nA
+in power-down at fast_low. wake stopped with 'timestep too small' at
+slow_high and slow_rc_fast at the default truncation-error tolerance it had
+in that commit; with trtol=1, which it has since, `signoff sim
+crossings/lavis.toml wake` ran at all four crossings (816 ns and 502 ohm
+worst, slow_rc_fast). The misses stand in `signoff/pending`.
 
 ## 3 Use
 
@@ -147,31 +168,29 @@ that failed stands in the pending list, `signoff/pending`.
 
 ## 5 Status
 
-The last `signoff run` does not sign Lavis off. The CI run of 6d5fc60
-(`bash .ci/run` on a clean clone with an empty HOME) took 4019 s (67
-minutes) on 8 cores, against the 30 minutes aimed at, and ended SIGNOFF
-FAIL on signoff/lavis.toml (its spec check took 3837 s). Its failures:
+The last `signoff run` does not sign Lavis off. The CI run of 1c67310
+(`bash .ci/run` on a clean clone with shared/ beside it and an empty HOME)
+took 1476 s (25 minutes) on 8 cores and exited 0. It ended SIGNOFF OPEN on
+signoff/lavis.toml: every row that failed stands in `signoff/pending`
+(hbm_node_peak, hbm_vdd_peak, hbm_idle_vdd_peak, hbm_oxide, hbm_idle_oxide,
+and the model, logic and flow rows that are not built yet). Its spec check
+took 1402 s, and the planted fault well_on_pad was caught.
+signoff/lavis_detector.toml, signoff/lavis_gating.toml and
+signoff/lavis_switch.toml each ended SIGNOFF PASS beside it, with clean DRC
+and matching LVS and, for the detector and the switch, their planted faults
+caught, and the project's tests (`make check`, 91 cases) passed.
 
-- pulses did not finish within signoff's 30-minute limit at two corners,
-  so pulse_wake_time and pulse_wake_ron had no figure. signoff schedules
-  the project's rows after the specification's, so pulses started last.
-- wake_ron read 998 to 64280 ohm, from the frozen copy's supply at 0 V in
-  the DC sweep (fixed since, section 2).
-- The HBM benches stopped at fast on the zap's first time point, and the
-  power-down cases failed their check on the sequencer's en (both changed
-  since). hbm at slow took 25 minutes with the charge tolerance they then
-  set, which is removed since.
-- trigger_mismatch and release_mismatch lost 3 of 60 runs, at slow
-  sample 2, to 'timestep too small' at vdd. Not fixed.
+The benches took 177 CPU-minutes in that run, against 304 in the CI run of
+feee3b7 (41 minutes): pulses 36, hbm 24, ron 22, trigger 18, hbm_neg 17,
+system 13, startup 11, hbm_idle 9, supply 7, leakage 5, wake 5, the rest
+10. Design notes 22 to 24 give what was changed and what each change moved.
+The plan's budget of 6000 CPU-seconds for a whole run is not kept: the
+extracted macro has 667 transistors, half of them in the sequencer, and
+each clocked bench spends most of its time on the clock edges of its
+wake-ups.
 
-The well_on_pad fault was caught. signoff/lavis_gating.toml and
-signoff/lavis_switch.toml ended SIGNOFF PASS beside it, and
-signoff/lavis_detector.toml failed only because its fault's patch no longer
-applied. With the patch regenerated it ends SIGNOFF PASS.
-
-The commits after 6d5fc60 change the wake and pulses benches' frozen copy,
-the HBM benches' tolerances, edge and power-down check, the fault patch,
-the pending list and the documents. They were checked bench by bench with
-`signoff sim` (wake at slow and fast, each HBM bench at fast), not in a
-whole CI run. Every open row stands in `signoff/pending` with its reason,
-as does every part of the specification that is not built yet.
+Every open row stands in `signoff/pending` with its reason, as does every
+part of the specification that is not built yet: the real-number model,
+the sequencer's logic bench, reset test and flow, the datasheet, and two
+planted faults. The crossings there come from `make crossings` on 1c67310
+(section 2).

@@ -346,11 +346,14 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
       after a wake-up of the whole 1000 ns would end.
     - Truncation-error tolerance: 2 instead of 1 in the pulses bench (17
       percent fewer Newton iterations at tt, the same figures at every
-      corner), and the default in the wake bench (37 percent fewer, the
-      same figures to 0.01 ns and 0.01 ohm). At the default the start-up
-      bench stopped at slow and the leakage bench at tt and slow, and the
-      supply bench's power-down current read 5 percent lower, so they keep
-      a stricter one: 2 in start-up, leakage, trigger (all 63 runs) and the
+      corner). The wake bench at the default took 37 percent fewer and gave
+      the same figures at tt, slow and fast to 0.01 ns and 0.01 ohm, but
+      `make crossings` on 1c67310 stopped it with 'timestep too small' at
+      slow_high and slow_rc_fast, where 1 runs through, so it keeps 1. At
+      the default the start-up bench stopped at slow and the leakage bench
+      at tt and slow, and the supply bench's power-down current read 5
+      percent lower, so they keep a stricter one as well: 2 in start-up,
+      leakage, trigger (all 63 runs) and the
       two negative HBM benches, which gave their figures of 1 to 0.2 mV, and
       1 in the supply bench. In the two positive HBM benches 2 moved the
       VDD peak at slow from 3.393 to 3.339 V and the power-down cases'
