@@ -10,8 +10,8 @@ Lavis wake-up after short pd and trig pulses
 * Timing
 * ----------------------------------------------------------------------------
 
-* The macro wakes once, with pd falling 2 ns after the fourth rising clk
-* edge, then takes pulses of 20, 60 and 150 ns on one input: pd where the
+* The macro wakes once, with pd falling 2 ns after the rising clk edge at
+* 250 ns, then takes pulses of 20, 60 and 150 ns on one input: pd where the
 * row gives pulse_input = 1, trig where it gives 2, so that the two inputs
 * run side by side. Each pulse ends 2, 20 or 40 ns after a rising clk edge.
 * Each pulse starts, and the run ends, at least 40 ns after ready would

@@ -171,12 +171,12 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-7
      - hbm_neg gave no figure at slow.
      - moderate
-     - The positive HBM decks use trtol=1 and the negative ones trtol=2 (design note 24), an absolute current tolerance of 100 pA for the floating vdd, a 1 ns step behind 7.5 uH, and a power-up from 0 V. hbm_neg gave figures at every corner in the CI run of 1c67310 (node_min -0.93 to -1.01 V, oxide 2.0 to 2.07 V). The stalls moved with small netlist changes, so each change is in the design notes. Three more benches stopped with 'timestep too small' in the CI run of 6d5fc60 or after it: trigger in 3 of 60 mismatch runs at slow (fixed with trtol=1, design notes 19), pulses at every corner once the charge tolerance was removed (trtol=1, note 20), and pulses and the start-up bench at fast on the first step after a clock edge (a 1 ns step limit, note 21, whose cause is not found).
+     - The positive HBM decks use trtol=1 and the negative ones trtol=2 (design note 24), an absolute current tolerance of 100 pA for the floating vdd, a 1 ns step behind 7.5 uH, and a power-up from 0 V. hbm_neg gave figures at every corner in the CI run of 8dc7432 (node_min -0.93 to -1.01 V, oxide 2.0 to 2.07 V). The stalls moved with small netlist changes, so each change is in the design notes. Three more benches stopped with 'timestep too small' in the CI run of 6d5fc60 or after it: trigger in 3 of 60 mismatch runs at slow (fixed with trtol=1, design notes 19), pulses at every corner once the charge tolerance was removed (trtol=1, note 20), and pulses and the start-up bench at fast on the first step after a clock edge (a 1 ns step limit, note 21, whose cause is not found).
      - hbm_neg and hbm_neg_idle benches (row hbm_neg_oxide)
    * - FR-8
      - The wake bench took 11 minutes a corner with itl4=100 chgtol=1e-16.
      - moderate
-     - The bench is split into wake (release at the worst phase) and pulses (project rows pulse_wake_time and pulse_wake_ron), which takes its pd pulses and its trig pulses in two runs side by side, chosen by the rows' parameter pulse_input. itl4=100 and chgtol=1e-16 are gone from every bench. The cause the charge tolerance hid: the truncation-error test reads each charge as at least chgtol, 10 fC by default, more than the whole swing of a logic node, so it did not see a logic edge and the step grew across one until Newton failed. The clocked benches set a stricter truncation-error tolerance instead (1 in the wake, positive HBM and supply benches, 2 in pulses, start-up, leakage, trigger and the negative HBM benches), and pulses and start-up set step limits of 1 and 5 ns (design notes 20, 21 and 24). The HBM clock source stops before the zap, which cut an HBM case from about 130 s to 30 to 60 s. The CI run of 6d5fc60 took 67 minutes and that of feee3b7 41 minutes. The frozen switch copy of wake and pulses then became a second circuit of the deck, loaded after the transient; the pulses came closer; the supply bench's windows, the step limits of trigger and ron and the truncation-error tolerances of several benches were loosened where the figures held at every corner; and the project's longest runs start first (design notes 22 to 24). The CI run of 1c67310 took 25 minutes (1476 s) on 8 cores, its benches 177 CPU-minutes, the longest run 9.8 minutes (hbm at slow).
+     - The bench is split into wake (release at the worst phase) and pulses (project rows pulse_wake_time and pulse_wake_ron), which takes its pd pulses and its trig pulses in two runs side by side, chosen by the rows' parameter pulse_input. itl4=100 and chgtol=1e-16 are gone from every bench. The cause the charge tolerance hid: the truncation-error test reads each charge as at least chgtol, 10 fC by default, more than the whole swing of a logic node, so it did not see a logic edge and the step grew across one until Newton failed. The clocked benches set a stricter truncation-error tolerance instead (1 in the wake, positive HBM and supply benches, 2 in pulses, start-up, leakage, trigger and the negative HBM benches), and pulses and start-up set step limits of 1 and 5 ns (design notes 20, 21 and 24). The HBM clock source stops before the zap, which cut an HBM case from about 130 s to 30 to 60 s. The CI run of 6d5fc60 took 67 minutes and that of feee3b7 41 minutes. The frozen switch copy of wake and pulses then became a second circuit of the deck, loaded after the transient; the pulses came closer; the supply bench's windows, the step limits of trigger and ron and the truncation-error tolerances of several benches were loosened where the figures held at every corner; and the project's longest runs start first (design notes 22 to 24). The CI run of 8dc7432 took 25 minutes (1473 s) on 8 cores, its benches 178 CPU-minutes, the longest run 9.6 minutes.
      - wake and pulses benches; CI time in the README
    * - FR-9
      - Power-down current at 85 C is 366 nA, mostly sequencer leakage.

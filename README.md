@@ -58,7 +58,7 @@ bench of signoff/lavis.toml, and the pad diodes, the clamp and the kit's
 standard cells as netlists, the first two with their stated resistances.
 signoff marks every row "on the schematic" for that reason; each run's
 cells.spice holds the three core blocks as "extracted by Magic". The
-figures below come from the CI run of commit 1c67310 on a clean clone
+figures below come from the CI run of commit 8dc7432 on a clean clone
 (`bash .ci/run` with an empty HOME), read from build/signoff/lavis/spec/
 values.csv of its `signoff run signoff/lavis.toml`, unless the row names
 another run. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and
@@ -145,7 +145,8 @@ that failed stands in the pending list, `signoff/pending`.
 |---|---|
 | `make` | Builds the sequencer netlist and runs the whole-circuit bench (system) at typical, printing its figures |
 | `make BENCH CORNER=slow` | Runs one bench at one corner (tt, slow or fast) |
-| `make test` | Builds everything from source, runs the project's own tests, then `signoff run` on each configuration in signoff/ |
+| `make test` | Builds everything from source, then runs the project's own tests beside `signoff run` on each configuration in signoff/ |
+| `make crossings` | Runs the shorter benches at the four crossings of crossings/lavis.toml, outside CI (8.5 minutes on 8 cores for 1c67310) |
 
 `make test` is what continuous integration runs.
 
@@ -168,26 +169,30 @@ that failed stands in the pending list, `signoff/pending`.
 
 ## 5 Status
 
-The last `signoff run` does not sign Lavis off. The CI run of 1c67310
+The last `signoff run` does not sign Lavis off. The CI run of 8dc7432
 (`bash .ci/run` on a clean clone with shared/ beside it and an empty HOME)
-took 1476 s (25 minutes) on 8 cores and exited 0. It ended SIGNOFF OPEN on
+took 1473 s (25 minutes) on 8 cores and exited 0. It ended SIGNOFF OPEN on
 signoff/lavis.toml: every row that failed stands in `signoff/pending`
 (hbm_node_peak, hbm_vdd_peak, hbm_idle_vdd_peak, hbm_oxide, hbm_idle_oxide,
 and the model, logic and flow rows that are not built yet). Its spec check
-took 1402 s, and the planted fault well_on_pad was caught.
+took 1397 s, and the planted fault well_on_pad was caught.
 signoff/lavis_detector.toml, signoff/lavis_gating.toml and
 signoff/lavis_switch.toml each ended SIGNOFF PASS beside it, with clean DRC
 and matching LVS and, for the detector and the switch, their planted faults
-caught, and the project's tests (`make check`, 91 cases) passed.
+caught, and the project's tests (`make check`, 91 cases) passed. The CI
+run of 1c67310, whose benches differ only in the wake bench's
+truncation-error tolerance, took 1476 s and gave the same figures (wake_time
+within 0.01 ns).
 
-The benches took 177 CPU-minutes in that run, against 304 in the CI run of
-feee3b7 (41 minutes): pulses 36, hbm 24, ron 22, trigger 18, hbm_neg 17,
-system 13, startup 11, hbm_idle 9, supply 7, leakage 5, wake 5, the rest
-10. Design notes 22 to 24 give what was changed and what each change moved.
-The plan's budget of 6000 CPU-seconds for a whole run is not kept: the
-extracted macro has 667 transistors, half of them in the sequencer, and
-each clocked bench spends most of its time on the clock edges of its
-wake-ups.
+The benches took 178 CPU-minutes in the run of 8dc7432, against 304 in
+the CI run of feee3b7 (41 minutes): pulses 36, hbm 25, ron 22, hbm_neg 18,
+trigger 16.5, system 13, startup 11, hbm_idle 8, wake 8, supply 7, leakage 5,
+hbm_neg_idle 4, the rest 5; the longest run took 9.6 minutes. Design notes
+22 to 24 give what was changed and what each change moved. The plan's
+budget of 6000 CPU-seconds for a whole run is not kept: the extracted macro
+has 667 transistors, half of them in the sequencer, and the clocked benches
+spend most of their time in their wake-ups, while the sequencer is clocked
+(design note 24).
 
 Every open row stands in `signoff/pending` with its reason, as does every
 part of the specification that is not built yet: the real-number model,

@@ -332,7 +332,10 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
     rows that need them, the specification's first, so pulses started at
     22 minutes and ended the run. ngspice's own count for the wake bench at
     tt gives 89 percent of the time to device evaluation, over 667
-    transistors in the macro, half of them in the sequencer. Changes, each
+    transistors in the macro, half of them in the sequencer. An awake HBM
+    case at tt took 112 s when stopped 0.3 us after the zap and 119 s over
+    the whole 5 us after it, so its time goes to the wake-up before the
+    zap, while the sequencer is clocked. Changes, each
     compared bench by bench with `signoff sim` on the extracted core:
     - The frozen switch copy of the wake and pulses benches is a second
       circuit of the same deck, selected by a parameter and loaded after
