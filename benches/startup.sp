@@ -21,8 +21,8 @@ Lavis start-up from VDD = 0 on a fast and a slow supply ramp
 * default, more than the whole swing of a logic node of a few fF, so the
 * test does not see a logic edge. Across sw_ok's edge into the synchroniser
 * the step grew to 0.7 ns until Newton failed and the transient stopped
-* with 'timestep too small'. The stricter truncation-error tolerance of the
-* HBM benches keeps the steps short over every edge. At the default
+* with 'timestep too small'. A stricter truncation-error tolerance keeps
+* the steps short over every edge. At the default
 * tolerance the 10 us ramp stopped at slow.
 * 2 gives the figures of 1 at every corner.
 .option trtol=2

@@ -13,8 +13,8 @@ Lavis supply current, power-down and active, clk running
 * default, more than the whole swing of a logic node of a few fF, so the
 * test does not see a logic edge. Across sw_ok's edge into the synchroniser
 * the step grew to 0.7 ns until Newton failed and the transient stopped
-* with 'timestep too small'. The stricter truncation-error tolerance of the
-* HBM benches keeps the steps short over every edge. At the default
+* with 'timestep too small'. A stricter truncation-error tolerance keeps
+* the steps short over every edge. At the default
 * tolerance the power-down current at tt read 55.0 nA against 58.1 nA, as
 * the averages need the steps over the edges.
 .option trtol=1
