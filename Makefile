@@ -10,7 +10,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 PDK_ROOT  ?= /opt/pdk
 STDCELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-BENCHES   := hbm hbm_idle hbm_neg hbm_neg_idle ron settle kickback trigger clamp wake pulses supply system leakage
+BENCHES   := hbm hbm_idle hbm_neg hbm_neg_idle ron settle kickback trigger clamp wake pulses supply system leakage model
 DRAWN     := lavis_detector lavis_gating lavis_switch
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -19,7 +19,7 @@ export PDK_ROOT
 CROSSINGS        := slow_high,fast_low,slow_rc_fast,fast_rc_slow
 CROSSING_BENCHES := ron settle kickback trigger clamp supply wake
 
-.PHONY: all test check signoff netlist layout rules crossings clean $(BENCHES)
+.PHONY: all test check signoff plots logic flow netlist layout rules crossings clean $(BENCHES)
 
 # ----------------------------------------------------------------------------
 # Whole-circuit bench at one corner
@@ -54,6 +54,17 @@ build/lavis_oxide.sp build/lavis_oxide.json: build/lavis_sequencer.sp cells/lavi
 	    --except xmn,xmp -o build/lavis_oxide.sp --json build/lavis_oxide.json
 
 # ----------------------------------------------------------------------------
+# Sequencer testbench, reset test and routed block
+# ----------------------------------------------------------------------------
+
+logic: netlist
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic bash scripts/logic_bench.sh
+
+flow:
+	bash flow/route.sh
+
+# ----------------------------------------------------------------------------
 # Drawn blocks
 # ----------------------------------------------------------------------------
 
@@ -79,6 +90,14 @@ rules: layout
 
 check:
 	$(PYTHON) -m pytest -q tests
+
+# Datasheet curves from the folders of the last sign-off run. CI draws
+# them into build/ to show that the script still runs.
+PLOTS ?= doc/plots
+
+plots:
+	mkdir -p $(PLOTS)
+	$(PYTHON) scripts/plots.py build/signoff/lavis/spec $(PLOTS)
 
 # The drawn blocks' own configurations are short, so they run beside the
 # macro's, two jobs each, and print once it is done.
@@ -110,6 +129,7 @@ test:
 	@mkdir -p build/logs; \
 	( $(MAKE) check > build/logs/check.log 2>&1; echo $$? > build/logs/check.rc ) & \
 	status=0; $(MAKE) signoff || status=1; \
+	$(MAKE) plots PLOTS=build/plots || status=1; \
 	wait; \
 	echo "make check"; \
 	cat build/logs/check.log; \

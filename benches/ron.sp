@@ -53,9 +53,13 @@ Xbuf_high   clear_high high_in   vbench 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 
 * The source ramps 10 mV per period while the test current alternates each
-* half period, so each period gives one dV/dI point.
+* half period, so each period gives one dV/dI point. The source resistance
+* does not enter dV/dI across the switch, so it is 100 ohm here. With the
+* application's 1 kOhm the pad moved 20 mV at each reversal and was still
+* settling when each half was read, and Ron read 9 to 12 percent low (446
+* against 509 ohm at slow).
 Vsource source 0 PWL(0 0 {tsweep} 0 {tsweep + npoint*tstep} {npoint*0.01})
-Rsource source pad 1k
+Rsource source pad 100
 
 Itest 0 ain PULSE({-itest} {itest} {tsweep} 0.5n 0.5n {tstep/2 - 0.5n} {tstep})
 
@@ -93,10 +97,13 @@ let count = npoint
 let index = 0
 let ron_max = 0
 let ron_at = 0
+echo "pad_v ron_ohm" > ron_curve.txt
 while index < count - 0.5
   let high = floor((tsweep + index*tstep + tstep/2 - 1n)/grid + 0.5)
   let low = floor((tsweep + (index + 1)*tstep - 1n)/grid + 0.5)
   let ron = (across[high] - across[low])/(2*itest)
+  let pad_point = v(pad)[high]
+  echo "$&pad_point $&ron" >> ron_curve.txt
   if ron > ron_max
     let ron_max = ron
     let ron_at = v(pad)[high]

@@ -66,6 +66,11 @@ if tfinal < tend - 0.1n
   quit 1
 end
 
+* Waveforms for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt v(source) v(top)
+
 let swok_at_step = -1
 meas tran swok_at_step find v(sw_ok) at=$&tstep
 if swok_at_step < 0.9*vdd_level

@@ -47,9 +47,12 @@ Xbuf_trig trig  trig_in vbench 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 
 * The source ramps 10 mV per period while the test current alternates each
-* half period, so each period gives one dV/dI point.
+* half period, so each period gives one dV/dI point. The source resistance
+* does not enter dV/dI across the switch, so it is 100 ohm here. With the
+* application's 1 kOhm the pad moved 20 mV at each reversal, and Ron read 6
+* to 12 percent low (446.5 against 504.5 ohm at slow).
 Vsource source 0 PWL(0 0 {tsweep} 0 {tsweep + npoint*tstep} {npoint*0.01})
-Rsource source pad 1k
+Rsource source pad 100
 
 Itest 0 ain PULSE({-itest} {itest} {tsweep} 0.5n 0.5n {tstep/2 - 0.5n} {tstep})
 

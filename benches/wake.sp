@@ -1,4 +1,4 @@
-Lavis wake-up from power-down at the worst clock phase
+Lavis wake-up from power-down
 * ============================================================================
 * wake.sp  Power-down release to ready, Ron at ready
 * ============================================================================
@@ -10,8 +10,10 @@ Lavis wake-up from power-down at the worst clock phase
 * Timing
 * ----------------------------------------------------------------------------
 
-* pd falls 2 ns after a rising clk edge, the worst phase for the reset
-* synchroniser.
+* pd falls 2 ns after a rising clk edge. The gating releases the
+* sequencer's clear 20 to 60 ns later, once the header has brought up its
+* rail, so this is the worst phase at tt only. The model bench sweeps 64
+* phases with the same corner's block runs (row model_wake_time).
 .param tperiod  = 62.5n
 .param trelease = {16*tperiod + 2n}
 .param tstop    = {trelease + 1.5u}
@@ -96,13 +98,20 @@ Vtest_f ain_f pad_f 1m
 .control
 save v(pd) v(ready) v(x1.trig) v(x1.xanalog.en_sw) v(vbench)
 + v(x1.xanalog.xswitch.gn) v(x1.xanalog.xswitch.gp) v(x1.well)
-+ v(x1.vseq) v(x1.en) v(x1.seq_ready) v(x1.seq_pd)
++ v(x1.vseq) v(x1.en) v(x1.seq_ready) v(x1.seq_pd) v(x1.sw_ok)
 tran 2n $&tstop
 let tend = time[length(time) - 1]
 if tend < tstop - 1n
   echo "error: the transient stopped at $&tend s"
   quit 1
 end
+
+* Waveforms for the plots
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt v(pd) v(x1.en) v(x1.xanalog.en_sw) v(x1.xanalog.xswitch.gn)
++ v(x1.xanalog.xswitch.gp) v(x1.well) v(x1.sw_ok) v(ready)
+
 let half = v(vbench)[length(time) - 1]/2
 let supply = v(vbench)[length(time) - 1]
 

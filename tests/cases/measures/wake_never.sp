@@ -9,6 +9,7 @@ Rready  ready  vss 1k
 Rtrig   trig   vss 1k
 Rwell   well   vdd 1k
 Ren     en     vss 1k
+Rsw_ok  sw_ok  vss 1k
 Vseq    vseq   vss pwl(0 0 {trelease+20n} 0 {trelease+30n} {vdd})
 Vseq_pd seq_pd vss pwl(0 {vdd} {trelease+40n} {vdd} {trelease+41n} 0)
 Xanalog pad ain vdd vss lavis_analog

@@ -389,3 +389,82 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
     with 'timestep too small'; the wake bench ran through with the same
     figures) and a truncation-error tolerance of 3 in the pulses bench (the
     trig pulses stopped at slow and at fast).
+
+## 7 Model, sequencer flow and plots
+
+1. **Detector release at the crossing fast_rc_slow.** `make crossings` on
+   1c67310 gave 1.42 V against 1.45 V. Two changes were tried with
+   `signoff sim crossings/lavis.toml trigger` on the drawn detector. The
+   hysteresis resistor XRh at 0.05 instead of 0.1 MOhm raised the release
+   there to 1.452 V (trigger 1.86 to 2.75 V over the crossings), and with
+   XMp1 at 0.3 instead of 0.2 um as well to 1.599 V (trigger 1.96 to 2.83
+   V). Both moved the power-down HBM cases at slow (`signoff sim
+   signoff/lavis.toml hbm_idle --corner slow`): the protected-node peak
+   went from 2.15 V to 3.46 V with XRh alone and to 2.69 V with both, and
+   the VDD peak to 3.06 and 3.55 V. The cause in the zap's tail was not
+   traced. Neither change was kept, and the crossing stays listed.
+2. **Power grid on a small core.** The platform's grid stopped with
+   PDN-0185 on a sequencer core of 50 or 55 um. Fix: a 60 um core in a
+   100 um die.
+3. **Kept clock gate without supplies.** global_connect skips a
+   do-not-touch instance (ODB-0383), so the clock gate lost VDD and VSS.
+   Fix: it is released while the grid connects the supplies, then held
+   again.
+4. **Slack per corner.** This OpenROAD's report_worst_slack takes no
+   corner. Fix: report_checks with -scenes for each corner, and the worst
+   of the two is printed.
+5. **Stale flow stage.** A failed stage leaves its log, and a rerun in
+   place skipped that stage. Fix: route.sh starts from an empty
+   build/flow.
+6. **Kit cell models in Icarus.** Icarus 13 rejects the models' ifnone
+   edge-sensitive paths, and its $isunknown of a concatenation is wrong.
+   Fix: the logic bench writes a copy of the models without those paths
+   (every path delay in them is zero) into its run folder, and the
+   testbenches test for unknowns by parity.
+7. **Plot outputs.** The ron bench kept only the highest dV/dI, and the
+   wake bench saved no sw_ok. Fix: the ron bench writes each point to
+   ron_curve.txt and the wake bench saves sw_ok, and their figures at
+   every corner are unchanged (`signoff sim`, extracted core).
+8. **Ron bench read low.** The model bench's table, with each level held
+   for 60 ns, gave 56.3 ohm at tt and 1.08 V against 51.7 ohm from the ron
+   bench. Cause: the ron bench's 1 kOhm source let the pad move 20 mV at
+   each reversal of the test current, still settling into the pad and ain
+   capacitance (about 6.7 pF, 7 ns) when each 10 ns half was read. Fix: a
+   100 ohm source in the ron bench, the switch's own Ron bench and the
+   model's table run, since the source does not enter dV/dI across the
+   switch. The ron bench then read 57.0, 509 and 22.2 ohm at tt, slow and
+   fast (`signoff sim`, VDD = 1.08 V, extracted core) against 51.7, 446
+   and 20.3 ohm, and the drawn switch alone 504.5 ohm at slow against
+   446.5 ohm. 509 ohm agrees with the frozen-gate Ron at ready at slow
+   (502 ohm), which is a DC sweep.
+9. **Wake bench not at the worst phase.** The gating releases the
+   sequencer's clear 30, 59 and 22 ns after pd at tt, slow and fast, once
+   the header has brought up its rail. A clear released while clk is high
+   gives an early edge, which the synchroniser counts, and one released
+   just after clk falls loses it. The model bench sweeps 64 phases: 623,
+   901 and 615 ns at worst, against 626, 879 and 563 ns from the wake
+   bench's single phase. Fix: the project row model_wake_time holds the
+   model's worst phase to 1000 ns at every corner, and the wake bench says
+   which phase it takes.
+10. **Model's capacitance split at fast.** In power-down the pad leakage
+    changes with the pad's level (0.9 uA at VDD, 0.49 uA 20 mV lower), so
+    one baseline gave a negative ain capacitance. Fix: each step's charge
+    is taken against the current at the end of its own window.
+11. **en to sw_ok depends on the pad's history.** At fast it took 267 ns
+    with the pad at VDD, 309 ns with the pad stepped to 0.57 VDD at the pd
+    release, and 285 ns with the pad at 0.57 VDD from power-up. Fix: the
+    model's block run follows the wake bench's conditions.
+12. **Early gated-clock edge in the model.** The first model read one
+    period long at fast. Fix: the model clocks its sequencer from clk and
+    the clear and not READY, as the RTL's gate does.
+13. **Icarus 13 and the model.** Icarus cannot pass a value into an
+    instance's string-typed parameter, and its case statement on strings
+    misbehaves, so TABLE is an untyped parameter and the keys are compared
+    with if and else. With a fixed 10 ps step the model's run took 7.6
+    minutes, and with updates at every input event and every STEP_NS while
+    ain moves it takes about 9 s.
+14. **One pole under-reads settling at fast.** The model gives 0.111 LSB at
+    fast against 0.178 LSB from the settle bench. The pad-to-gp capacitor
+    (design review FR-2) kicks gp at the step and adds a slower tail that
+    one pole does not have. Not fixed, and stated in the datasheet as a
+    limit of the model.

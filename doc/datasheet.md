@@ -1,0 +1,337 @@
+# Lavis protected ADC input, datasheet
+
+## 1 Description
+
+Lavis is the protected analog input of the 10-bit SAR ADC in a 1.2 V
+microcontroller on IHP SG13G2, delivered as an analog hard macro. The pad
+reaches the converter's sampling switch through an active CMOS isolation
+switch instead of a series resistor. With VDD in range the switch is closed
+and below 1 kOhm from rail to rail. Under electrostatic stress a
+diode-string detector opens the switch, fires a wide rail clamp and shunts
+the protected node (ain) to vss, so ain stays low while the pad diodes and
+the clamp carry the current. A power-down pin opens the switch and stops
+every clock. A wake-up sequencer clocked at 16 MHz closes the switch again
+and raises ready once the switch is below 1 kOhm.
+
+The switch is the active switch of Active ESD Protection for Input
+Transistors in a 40-nm CMOS Process (F. A. Altolaguirre and M.-D. Ker,
+section III). Its pMOS well is held at the highest of vdd, pad and ain, its
+pMOS off-state gate is the well, its gate drivers ramp on slowly, finish at
+their rails and turn off in nanoseconds, and the detector clears the
+sequencer.
+
+The block diagram shows the signal path left to right and control below it.
+
+```
+           1 kOhm                +------------------------- lavis ----------------------------+
+  source --/\/\/-- pad ---+------|-- lavis_switch: TG, well = max(vdd, pad, ain), drivers -----|-- ain --+-- sampler --> 4 pF
+                          |      |      ^ en_sw          | sw_ok                 shunt (trig) --|         |   (bootstrapped
+            lavis_pad_diodes     |  lavis_gating: en_sw = en & !trig & !pd                    |       vss     sg13_lv nMOS)
+                          |      |      ^ trig_b    ^ en, ready                               |
+                         vdd ----|-- lavis_detector --> trig --> lavis_sequencer <-- clk, rst_n, pd
+                          |      |      | trig                                                |-- ready
+                          +------|-- lavis_clamp (gate = trig)                               |
+                         vss     +------------------------------------------------------------+
+```
+
+The blocks are listed below.
+
+| Block | Content |
+|---|---|
+| lavis_pad_diodes | Gate-off sg13_hv nMOS (pad to vss) and pMOS (pad to vdd), 400 units of 10 um each |
+| lavis_clamp | sg13_hv nMOS rail clamp, 5400 um at L = 0.45 um in fifteen instances, and 120 pF of MIM decoupling |
+| lavis_detector | Three diode-connected sg13_lv pMOS into an rppd resistor, a skewed inverter pair with hysteresis, and an edge trigger with a hold of 100 to 200 ns |
+| lavis_switch | sg13_lv nMOS (100 um) and pMOS (400 um) in parallel, the well selector, slow-on and fast-off gate drivers, sw_ok and the trig-driven shunt from ain to vss |
+| lavis_gating | en_sw = en and not trig and not pd, and a thick-oxide header that cuts the sequencer's rail vseq in power-down |
+| lavis_sequencer | Wake-up sequencer in SystemVerilog, mapped to the kit's standard cells |
+
+## 2 Pins
+
+The macro's ports are given in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| pad | analog | Bond pad, 0 V to VDD through a 1 kOhm source |
+| ain | analog | Protected node, to the converter's sampling switch |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | Ground |
+| pd | input | Power-down, high active, asynchronous |
+| clk | input | 16 MHz |
+| rst_n | input | Reset, low active, asynchronous assertion |
+| ready | output | High once the switch is closed and below 1 kOhm |
+
+## 3 Operating conditions
+
+The macro is specified over the conditions below. They are the
+specification's, not measured figures.
+
+| Condition | Value |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Pad source | 0 V to VDD through 1 kOhm |
+| Clock | 16 MHz |
+| Load on ain | sg13_lv sampling switch (bootstrapped nMOS) and 4 pF of cap_cmim standing for the CDAC |
+| Stress | Human-body model: 100 pF at 2 kV through 1.5 kOhm into the pad, VSS grounded, VDD floating |
+
+The corners of every table are listed below.
+
+| Corner | Process | VDD | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| slow | ss | 1.08 V | -40 C | wcs |
+| fast | ff | 1.32 V | 85 C | bcs |
+
+## 4 Electrical characteristics
+
+Every figure names its netlist and the run that made it. The marks are
+defined in the next table.
+
+| Mark | Netlist |
+|---|---|
+| extracted core | The detector, the switch and the gating run as extracted from their layout by Magic. The pad diodes and the clamp run as schematic netlists with their stated resistances, and the sequencer as kit standard cells. signoff labels these figures "on the schematic" because the pad diodes and the clamp are schematic. |
+| extracted | One drawn block alone, as extracted from its layout |
+| model | The real-number model (section 9) |
+| estimate | Estimated by hand, stated in the netlist comments |
+
+The runs are named as follows.
+
+| Run | What was run |
+|---|---|
+| CI 8dc7432 | `bash .ci/run` on a clean clone of commit 8dc7432, which ran `signoff run signoff/lavis.toml` (figures from its values.csv) and the block configurations beside it |
+| crossings 1c67310 | `make crossings` on commit 1c67310, with the extracted core |
+| plots 4f227b5 | `signoff sim` of the ron bench at the three corners (VDD = 1.08 V) and of the settle, hbm and wake benches at tt, on commit 4f227b5 with the plot outputs added to the benches |
+
+The characteristics of the macro are given below, with the worst mismatch
+sample where a row draws samples.
+
+| Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| Switch on-resistance, highest over 0 V to VDD, VDD = 1.08 V (ohm) | ron | at most 1000 | 51.7 | 446 | 20.3 | extracted core | CI 8dc7432 | met |
+| As above, worst of 20 mismatch samples a corner (ohm) | ron_mismatch | at most 1000 | 52.2 | 455 | 20.4 | extracted core | CI 8dc7432 | met |
+| Error at the CDAC 100 ns after a 0-to-VDD source step, untrimmed (LSB) | settle | at most 0.5 | 0.134 | 0.263 | 0.178 | extracted core | CI 8dc7432 | met |
+| Largest forward bias of a switch junction to its well under CDAC kickback (V) | kickback_forward | at most 0.3 | 0.096 | 0.074 | 0.133 | extracted core | CI 8dc7432 | met |
+| DC input current of the ready macro, worst of pad at 0 V, VDD/2 and VDD (nA) | input_leakage | at most 100 | 6.07 | 0.88 | 79.9 | extracted core | CI 8dc7432 | met |
+| VDD at which the clamp conducts 1 mA on a slow ramp (V) | trigger | 1.5 to 3.0 | 2.36 | 2.67 | 1.94 | extracted core | CI 8dc7432 | met |
+| VDD at which trig releases on a slow falling ramp (V) | release | at least 1.45 | 2.05 | 2.41 | 1.57 | extracted core | CI 8dc7432 | met |
+| Trigger and release, worst of 20 mismatch samples a corner (V) | trigger_mismatch, release_mismatch | as above | 2.38, 2.03 | 2.69, 2.40 | 1.92, 1.54 | extracted core | CI 8dc7432 | met |
+| Clamp current in DC at 1.32 V, 85 C (uA) | clamp_dc | at most 10 | 0.008 | 0.002 | 0.039 | extracted core | CI 8dc7432 | met |
+| Peak clamp current on a 100 ns ramp to 1.32 V, 85 C (uA) | clamp_ramp | at most 10 | 0.50 | 0.11 | 3.45 | extracted core | CI 8dc7432 | met |
+| Supply current, active, leakage included (uA) | idd_active | at most 2 | 0.064 | not run | not run | extracted core | CI 8dc7432 | met |
+| Supply current in power-down (nA) | idd_powerdown | at most 200 | 58.1 | not run | not run | extracted core | CI 8dc7432 | met |
+| Supply current in power-down at 85 C (nA) | idd_powerdown_hot (stretch) | at most 50 | 320 | not run | not run | extracted core | CI 8dc7432 | not met |
+| Whole macro from power-up, worst sampled error over a conversion sequence (LSB) | function | at most 0.5 | 0.020 | 0.028 | 0.292 | extracted core | CI 8dc7432 | met |
+
+The specification sets supply current at typical only. At the crossings
+(run crossings 1c67310, extracted core) idd_active read 2.27 uA and
+idd_powerdown 1923 nA at fast_rc_slow (ff, 1.32 V, 85 C, resistors and
+capacitors at their slow extreme), and idd_powerdown 1432 nA at fast_low
+(ff, 1.08 V, 85 C). Of the power-down current at 85 C the detector draws
+288 nA (Lavis design review record, FR-9).
+
+The drawn blocks were also run alone in the same CI run, each against its
+own configuration. Their figures are listed below.
+
+| Figure | Value | Mark | Run |
+|---|---|---|---|
+| Switch on-resistance, worst corner (signoff/lavis_switch.toml) | 446.5 ohm | extracted | CI 8dc7432 |
+| Detector trigger, worst corner (signoff/lavis_detector.toml) | 2.645 V | extracted | CI 8dc7432 |
+| Gating stop delay, trig_b to en_sw (signoff/lavis_gating.toml) | 0.77 ns | extracted | CI 8dc7432 |
+
+At the crossings (run crossings 1c67310, extracted core) ron reached 451
+ohm (slow_rc_fast), settle 0.312 LSB (fast_rc_slow), kickback_forward
+0.138 V, the trigger 1.86 to 2.75 V and the clamp 3.45 uA, all within
+their limits. release read 1.42 V at fast_rc_slow against 1.45 V, which
+stands as an open crossing.
+
+## 5 Operating modes and timing
+
+The mode follows from the supply, pd and the detector, as listed below.
+
+| Mode | Condition | Switch | Clamp | Supply current |
+|---|---|---|---|---|
+| Reset, power-down | rst_n low or pd high | open at once, sequencer cleared and its rail cut | off | leakage |
+| Waking | pd falls | gates ramp on, finish at the rails, ready after sw_ok | off | gate charging |
+| Active | ready high | closed, sequencer clock stopped | off | leakage |
+| Powered stress | VDD in range, pad stressed | trig opens it and clears the sequencer, a new wake-up follows | on above the trigger | stress current in pad diodes and clamp |
+| Unpowered stress | VDD floating, pad stressed | open from the start, held open by trig | on above the trigger | as above |
+
+The sequencer has three states. rst_n low, pd high or trig high clear it
+to OFF at once. The clear is released through a two-flop synchroniser. In
+WAKE the sequencer raises en, and it goes to READY once sw_ok has passed
+its own two-flop synchroniser and at least four clock cycles have passed.
+Its clock is stopped at the clk port except while it wakes. ready is READY
+and not pd and not trig.
+
+The timing figures are given in the next table.
+
+| Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| pd release to ready, release 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 563 | extracted core | CI 8dc7432 | met |
+| Highest Ron over 0 V to VDD with the gates frozen when ready rises (ohm) | wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 8dc7432 | met |
+| End of a pd or trig pulse of 20, 60 or 150 ns to ready, worst (ns) | pulse_wake_time | at most 1000 | 626 | 841 | 670 | extracted core | CI 8dc7432 | met |
+| Highest Ron when ready rises after such a pulse (ohm) | pulse_wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 8dc7432 | met |
+| rst_n release to ready after power-up, worse of a 10 ns and a 10 us ramp (ns) | startup_ready | at most 1000 | 564 | 817 | 563 | extracted core | CI 8dc7432 | met |
+
+After power-up trig, the switch well and the clamp current settle at every
+corner (rows startup_trig, startup_well and startup_clamp, met in CI
+8dc7432). The wake bench ran at all four crossings with 816 ns and 502 ohm
+at worst (slow_rc_fast, `signoff sim crossings/lavis.toml wake`, extracted
+core).
+
+## 6 ESD behaviour
+
+Compact models have no oxide breakdown, snapback or thermal failure. The
+HBM benches therefore show isolation of the converter's gate from the pad,
+not a kV rating. Each bench drives the pad from the network of section 3
+with VSS grounded and VDD floating, in four cases (awake, mid-wake 150 ns
+after en rises, power-down and unpowered), each with the standard's 7.5 uH
+in the tester and with 1 pH and a 10 ps edge.
+
+Extraction gives capacitance only, so the resistance of the discharge
+paths is estimated by hand. The estimates are listed below.
+
+| Path | Parts | Resistance | Drop at 1.33 A | Mark |
+|---|---|---|---|---|
+| Pad diodes | Diffusion and well spreading for 4000 um of junction edge (0.2 ohm), pad and rail metal (0.3 ohm) | 0.5 ohm | 0.7 V | estimate |
+| Clamp | vdd and vss rails, 150 um of 20 um wide Metal5 each way | 0.3 ohm | 0.4 V | estimate |
+
+The pad diode netlist states a simulated drop at 1.33 A of 1.9 V to vdd
+and 1.8 V to vss at tt (schematic), without these resistances. The clamp holds the plateau
+of a 2 kV zap near 2 V, which leaves room for the rail drop.
+
+The stress figures are given below. The oxide figures are the highest gate-oxide
+voltage of any sg13_lv device but the switch pair (XMn and XMp), taken
+from each case's waveforms.
+
+| Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| Peak ain, awake and mid-wake (V) | hbm_node_peak | at most 2.5 | 4.58 | 4.26 | 4.70 | extracted core | CI 8dc7432 | not met |
+| Peak ain, power-down and unpowered (V) | hbm_idle_node_peak | at most 2.5 | 2.03 | 2.15 | 1.37 | extracted core | CI 8dc7432 | met |
+| Peak of the floating VDD, awake and mid-wake (V) | hbm_vdd_peak | at most 3.3 | 2.90 | 3.39 | 2.96 | extracted core | CI 8dc7432 | not met at slow |
+| Peak of the floating VDD, power-down and unpowered (V) | hbm_idle_vdd_peak | at most 3.3 | 2.91 | 3.40 | 2.97 | extracted core | CI 8dc7432 | not met at slow |
+| Peak thin-oxide voltage, awake and mid-wake (V) | hbm_oxide | at most 2.5 | 3.17 | 3.40 | 3.26 | extracted core | CI 8dc7432 | not met |
+| Peak thin-oxide voltage, power-down and unpowered (V) | hbm_idle_oxide | at most 2.5 | 3.07 | 3.40 | 3.14 | extracted core | CI 8dc7432 | not met |
+| Peak thin-oxide voltage, -2 kV, awake and mid-wake (V) | hbm_neg_oxide | at most 2.5 | 2.03 | 2.00 | 2.07 | extracted core | CI 8dc7432 | met |
+| Peak thin-oxide voltage, -2 kV, power-down and unpowered (V) | hbm_neg_idle_oxide | at most 2.5 | 2.07 | 2.01 | 2.18 | extracted core | CI 8dc7432 | met |
+| Lowest ain, -2 kV, awake and mid-wake (V) | hbm_negative_node_min (stretch) | at least -0.5 | -0.97 | -1.01 | -0.93 | extracted core | CI 8dc7432 | not met |
+| Lowest ain, -2 kV, power-down and unpowered (V) | hbm_neg_idle_node_min (stretch) | at least -0.5 | -0.89 | -0.87 | -0.86 | extracted core | CI 8dc7432 | not met |
+
+The awake cases fail because the switch's pad-facing sense is thick oxide
+and reacts too late to the 10 ps edge, while the pad starts at VDD. ain
+follows the pad through the closed switch until the switch opens. With the
+standard's 7.5 uH the same cases reach 2.5 to 3.1 V. The edge of the zap
+leaves VDD under 3.0 V, but at slow the tail of the zap charges the
+floating VDD again after the detector has released, past the detector's
+static trigger. Every thin device on vdd sees that peak, so the thin-oxide
+rows stay open with the VDD rows. The tail depends on the step control:
+with a truncation-error tolerance of 2 instead of 1 the VDD peak at slow
+read 3.34 V and the power-down cases' ain peak at slow 2.39 V, so
+hbm_idle_node_peak holds with less margin than the table shows.
+
+## 7 Typical curves
+
+The curves are drawn by scripts/plots.py from the run folders that a
+sign-off run leaves, and each names the commit it was made on. The copies
+here come from the run plots 4f227b5 (extracted core). The figures printed
+on them match those of CI 8dc7432 for ron at all three corners and for
+settle, hbm and wake at tt.
+
+Switch on-resistance against pad voltage at VDD = 1.08 V, each point one
+dV/dI step of the ron bench:
+
+![Switch on-resistance against pad voltage](plots/ron.png)
+
+Settling of a 0-to-VDD source step at the CDAC top plate at tt, with the
+error in LSB of VDD/1024:
+
+![Settling at the CDAC](plots/settle.png)
+
+Pad, ain and the floating VDD in the HBM case with the highest ain peak
+among the hbm runs in the folder (tt alone in plots 4f227b5):
+
+![Worst HBM case](plots/hbm.png)
+
+Wake-up from power-down at tt, pd released 2 ns after a clock edge:
+
+![Wake-up sequence](plots/wake.png)
+
+## 8 Layout
+
+The detector, the switch and the gating are drawn by a KLayout Python
+script from the kit's PCells. The pad diodes and the clamp are not drawn
+and run as schematic netlists with their estimated resistances. The
+clamp's eight MIM plates of 100 um x 100 um are estimated at 0.08 mm2
+beside it. The drawn blocks are listed below, with their sizes read from
+the GDS by scripts/plots.py.
+
+| Block | Size | DRC | LVS | Run |
+|---|---|---|---|---|
+| lavis_detector | 169.5 x 168.1 um | clean | match | CI 8dc7432 |
+| lavis_switch | 485.0 x 87.5 um | clean | match | CI 8dc7432 |
+| lavis_gating | 311.2 x 110.3 um | clean | match | CI 8dc7432 |
+
+The n-well of the switch is not extracted, so cells/lavis.sp adds 200 fF
+from the well to vss beside the extracted switch, sized from the drawn
+wells (1057 um2 with 366 um of edge). It adds 17 fF on each of the
+detector's two string wells for the same reason.
+
+![Drawn core](plots/layout.png)
+
+## 9 Model
+
+The real-number SystemVerilog model covers on-resistance against pad
+voltage and supply, settling, isolation and wake-up delay. Its Ron is
+interpolated from a table that the model bench takes from a fresh switch
+simulation at the same corner. Settling is one pole of the source, Ron and
+the load. Isolation opens the switch above the trigger voltage, and
+wake-up follows the measured delay.
+
+The model's figures and its agreement with the transistors are listed
+below. The model is not built yet, so no figure exists.
+
+| Parameter | Row | Limit | tt | Mark | Run |
+|---|---|---|---|---|---|
+| Ron at mid-rail, transistors (ohm) | | | | extracted | |
+| Ron at mid-rail, model (ohm) | | | | model | |
+| Difference of the model's Ron from the transistors' (%) | model_ron | at most 10 | | model | |
+| Settling error 100 ns after a 0-to-VDD step (LSB) | | | | model | |
+| Trigger voltage taken by the model (V) | | | | model | |
+| Wake-up delay taken by the model (ns) | | | | model | |
+
+## 10 Sign-off status
+
+The last `signoff run signoff/lavis.toml` (CI 8dc7432) ended SIGNOFF OPEN,
+with every failed row on the pending list, and the three block
+configurations ended SIGNOFF PASS beside it. The planted fault well_on_pad
+was caught. The rows that are not met are listed below with their worst
+figure and the best one recorded. Every figure here is marked extracted
+core.
+
+| Row | Limit | Worst | Best recorded | Reason |
+|---|---|---|---|---|
+| hbm_node_peak | at most 2.5 V | 4.70 V at fast (CI 8dc7432) | 2.72 V at tt, with the pad left where a failed operating point put it (Lavis design notes, section 4, attempt 3) | The thick-oxide pad sense opens the switch too late on the 10 ps edge |
+| hbm_vdd_peak | at most 3.3 V | 3.39 V at slow (CI 8dc7432) | 3.34 V at slow with a truncation-error tolerance of 2, which the bench does not use | The zap's tail recharges the floating VDD after the detector releases |
+| hbm_idle_vdd_peak | at most 3.3 V | 3.40 V at slow (CI 8dc7432) | as the figure | As hbm_vdd_peak |
+| hbm_oxide | at most 2.5 V | 3.40 V at slow (CI 8dc7432) | as the figure | Every thin device on vdd sees the VDD peak |
+| hbm_idle_oxide | at most 2.5 V | 3.40 V at slow (CI 8dc7432) | as the figure | As hbm_oxide |
+| hbm_negative_node_min (stretch) | at least -0.5 V | -1.01 V at slow (CI 8dc7432) | as the figure | An isolated p-well for the switch nMOS is still needed (Lavis design review record, FR-3) |
+| hbm_neg_idle_node_min (stretch) | at least -0.5 V | -0.89 V at tt (CI 8dc7432) | as the figure | As hbm_negative_node_min |
+| idd_powerdown_hot (stretch) | at most 50 nA | 320 nA at 85 C (CI 8dc7432) | as the figure | The detector draws 288 nA of it (FR-9) |
+| release at the crossing fast_rc_slow | at least 1.45 V | 1.42 V (crossings 1c67310) | as the figure | Outside the sign-off corners, listed as open |
+
+The rows of the real-number model and of the sequencer's logic have no
+figure yet. Their cells are left empty below.
+
+| Row | Limit | Figure | Mark | Run | Status |
+|---|---|---|---|---|---|
+| model_ron | at most 10 % | | model | | not measured |
+| logic_bench (failures of the self-checking sequencer bench) | at most 0 | | | | not measured |
+| logic_reset (unknown outputs after reset in Icarus) | at most 0 | | | | not measured |
+| logic_setup_slack (routed sequencer, slow and fast) | at least 0 ns | | | | not measured |
+| logic_hold_slack (routed sequencer, slow and fast) | at least 0 ns | | | | not measured |
+| logic_route (routing violations) | at most 0 | | | | not measured |
+
+Every other row of signoff/lavis.toml was met in CI 8dc7432 at every
+corner where it applies. The second circuit fault (one that moves a figure
+of the model) and the logic fault wait for the model and the logic bench.
