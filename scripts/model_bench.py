@@ -18,6 +18,7 @@ TESTBENCH = DECKS / "lavis_model_tb.sv"
 CIRCUIT = [ROOT / "cells" / "lavis.sp", ROOT / "benches" / "converter.sp"]
 
 TABLE_SUPPLIES = (1.08, 1.2, 1.32)
+RON_ROW_SUPPLY = 1.08
 CLAMP_STEP = 0.05
 TRIGGER_AMP = 1.0e-3
 LSB_COUNT = 1024
@@ -379,14 +380,14 @@ def lint_model(folder):
     run(["verilator", "--lint-only", "-Wall", str(MODEL)], folder, "verilator.log")
 
 
-def run_model(folder, table, supply, load_ohm, load_farad):
+def run_model(folder, table, supply, load_ohm, load_farad, name="model"):
     """Compiles the model testbench and returns its sample lines by tag."""
     top = "lavis_model_tb"
     overrides = [f"-P{top}.TABLE=\"{table}\"", f"-P{top}.SUPPLY={supply:.9g}",
                  f"-P{top}.LOAD_OHM={load_ohm:.9g}", f"-P{top}.LOAD_FARAD={load_farad:.9g}"]
-    run(["iverilog", "-g2012", "-o", "model.vvp", "-s", top] + overrides + [str(MODEL), str(TESTBENCH)],
-        folder, "iverilog.log")
-    output = run(["vvp", "-n", "model.vvp"], folder, "model.log")
+    run(["iverilog", "-g2012", "-o", f"{name}.vvp", "-s", top] + overrides + [str(MODEL), str(TESTBENCH)],
+        folder, f"{name}.iverilog.log")
+    output = run(["vvp", "-n", f"{name}.vvp"], folder, f"{name}.log")
     return parse_samples(output)
 
 
@@ -468,6 +469,14 @@ def main():
 
     samples = run_model(folder, table, supply, switch["sampler_ohm"], switch["load_farad"])
     figures = model_figures(samples, supply, switch["ain_farad"], switch["load_farad"])
+
+    # The ron row holds Ron at the lowest supply, which the table covers at
+    # every corner, so the model's highest Ron is taken there as well.
+    if abs(supply - RON_ROW_SUPPLY) > 1e-6:
+        samples = run_model(folder, table, RON_ROW_SUPPLY, switch["sampler_ohm"], switch["load_farad"],
+                            name="model_low")
+        low = model_figures(samples, RON_ROW_SUPPLY, switch["ain_farad"], switch["load_farad"])
+        figures["ron_max"] = low["ron_max"]
 
     print(f"ron_transistor_ohm = {switch['ron_mid']:.6g}")
     print(f"ron_model_ohm = {figures['ron_mid']:.6g}")
