@@ -70,8 +70,14 @@ flow:
 
 layout: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/lvs/%.sp)
 
+# The kit's PCell library writes a preprocessed module into the temporary
+# folder under a fixed name and deletes it after loading, so two layout runs
+# at once (the planted faults' builds) race on that file. Each run gets a
+# temporary folder of its own.
 build/gds/%.gds: layout/lavis_core.py
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=build/gds -rd cells=$* -r layout/lavis_core.py
+	scratch=$$(mktemp -d) && \
+	KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$scratch klayout -zz -rd out=build/gds -rd cells=$* -r layout/lavis_core.py; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 # LVS cannot match a plain capacitor, so the drawn blocks are compared with
 # their cells less the well capacitors that the level above carries.

@@ -280,24 +280,47 @@ detector's two string wells for the same reason.
 
 ## 9 Model
 
-The real-number SystemVerilog model covers on-resistance against pad
-voltage and supply, settling, isolation and wake-up delay. Its Ron is
-interpolated from a table that the model bench takes from a fresh switch
-simulation at the same corner. Settling is one pole of the source, Ron and
-the load. Isolation opens the switch above the trigger voltage, and
-wake-up follows the measured delay.
+model/lavis_model.sv is a real-number SystemVerilog model of the macro
+(module lavis_model), for simulating the converter around it in Icarus
+Verilog or any simulator that Verilator's lint accepts. pad is the
+open-circuit voltage of the source behind SOURCE_OHM, and ain the voltage
+on the converter's load (LOAD_OHM in series with LOAD_FARAD), both in
+volts. vdd is a real supply voltage, and pd, clk, rst_n and ready are as
+in section 2. The pad and clamp currents are read by hierarchical name
+(pad_current, clamp_current), because a real port carries no current
+back.
 
-The model's figures and its agreement with the transistors are listed
-below. The model is not built yet, so no figure exists.
+The model reads its parameters from a table (parameter TABLE) that the
+model bench writes from block runs of the transistors at one corner. The
+model holds the figures of that corner's process and temperature only.
+The equations are listed below.
 
-| Parameter | Row | Limit | tt | Mark | Run |
-|---|---|---|---|---|---|
-| Ron at mid-rail, transistors (ohm) | | | | extracted | |
-| Ron at mid-rail, model (ohm) | | | | model | |
-| Difference of the model's Ron from the transistors' (%) | model_ron | at most 10 | | model | |
-| Settling error 100 ns after a 0-to-VDD step (LSB) | | | | model | |
-| Trigger voltage taken by the model (V) | | | | model | |
-| Wake-up delay taken by the model (ns) | | | | model | |
+| Behaviour | Equation or rule | Parameters from the block runs |
+|---|---|---|
+| On-resistance | Ron(ain, VDD), bilinear in a table of 67 pad levels at VDD = 1.08, 1.2 and 1.32 V | dV/dI across the switch with a 100 ohm source, as the ron bench |
+| Settling | ain follows pad - I_leak R_s with tau = R_s (C_pad + C_ain + C_load) + Ron (C_ain + C_load) + R_load C_load | C_pad, C_ain, the sampler's resistance and load, leakage at VDD |
+| Isolation | VDD at or above the trigger voltage opens the switch, holds ain at 0 V and clears the sequencer; the clamp current follows its table against VDD | Trigger voltage and clamp current on a VDD ramp of the detector with the clamp |
+| Power-down | pd opens the switch at once, and the pad draws the power-down leakage | Power-down leakage |
+| Wake-up | The gating releases the sequencer's clear a fixed delay after pd falls, the sequencer runs as the RTL with its clock gate, and sw_ok follows en_sw after a fixed delay | Clear delay, en_sw to sw_ok |
+
+The model bench (`make model`, and the bench model of signoff/lavis.toml)
+runs Verilator's lint on the model, simulates the blocks at the corner,
+writes the table, runs the model in Icarus and measures it through its
+ports. The model's mid-rail Ron is compared with an independent transistor
+run, a current step at pad = VDD/2 that is not a point of the table. The
+figures of run CI FILLCOMMIT are given below, beside the transistor
+benches' figures of the same run.
+
+FILLMODELTABLE
+
+The model's limits are these. One pole under-reads settling at fast,
+because the pad-to-gp capacitor of the switch adds a slower tail (Lavis
+design notes, section 7). The trigger has no hysteresis, since the block
+run ramps VDD up only. The gate ramp before sw_ok is not modelled, and
+ready cannot rise during it. Leakage is one figure, taken at VDD. The
+model's wake-up time is the worst of 64 phases of the pd release against
+clk, while the wake bench releases pd 2 ns after a clk edge, which is the
+worst phase at tt only (section 5).
 
 ## 10 Sign-off status
 

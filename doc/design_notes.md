@@ -468,3 +468,9 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
     (design review FR-2) kicks gp at the step and adds a slower tail that
     one pole does not have. Not fixed, and stated in the datasheet as a
     limit of the model.
+15. **Fault builds at once.** With three planted faults that redraw the
+    core, a fault's `make layout` stopped with 'the kit has no PCell pmos'.
+    Cause: the kit's PCell library writes a preprocessed module into the
+    temporary folder under a fixed name and deletes it once loaded, so
+    concurrent layout runs raced on that file. Fix: each layout run gets a
+    temporary folder of its own (TMPDIR).
