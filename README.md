@@ -58,16 +58,20 @@ bench of signoff/lavis.toml, and the pad diodes, the clamp and the kit's
 standard cells as netlists, the first two with their stated resistances.
 signoff marks every row "on the schematic" for that reason; each run's
 cells.spice holds the three core blocks as "extracted by Magic". The
-figures below come from the CI run of commit 8dc7432 on a clean clone
+figures below come from the CI run of commit 29c2741 on a clean clone
 (`bash .ci/run` with an empty HOME), read from build/signoff/lavis/spec/
 values.csv of its `signoff run signoff/lavis.toml`, unless the row names
-another run. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and
+another run. The model rows come from the real-number model, with its
+parameters from block runs of the extracted core at the same corner, and
+the logic rows from the sequencer's RTL, its Yosys netlist and its routed
+block. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its run
+and its curves. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and
 fast (ff, 1.32 V, 85 C).
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| ron, at VDD = 1.08 V | at most 1000 ohm | 51.7 | 446 | 20.3 | met |
-| ron_mismatch, 20 samples a corner | at most 1000 ohm | 52.2 | 455 | 20.4 | met |
+| ron, at VDD = 1.08 V | at most 1000 ohm | 57.0 | 509 | 22.2 | met |
+| ron_mismatch, 20 samples a corner | at most 1000 ohm | 57.6 | 519 | 22.3 | met |
 | settle | at most 0.5 LSB (0.3 aimed at) | 0.134 | 0.263 | 0.178 | met |
 | kickback_forward | at most 0.3 V (0.2 aimed at) | 0.096 | 0.074 | 0.133 | met |
 | input_leakage (project) | at most 100 nA | 6.07 | 0.88 | 79.9 | met, 20 percent margin at fast |
@@ -78,6 +82,11 @@ fast (ff, 1.32 V, 85 C).
 | wake_ron | at most 1000 ohm | 29.8 | 502 | 11.7 | met |
 | pulse_wake_time, pulse_wake_ron (project) | 1000 ns, 1000 ohm | 626, 29.8 | 841, 502 | 670, 11.7 | met |
 | startup_ready (project) | at most 1000 ns | 564 | 817 | 563 | met; trig, well and clamp current settle at every corner |
+| model_ron, model at mid-rail against an independent transistor run | at most 10 percent | 0.78 | 3.26 | 0.65 | met (the row judges tt; slow and fast are printed) |
+| model_ron_max, model_settle (project, model) | 1000 ohm, 0.5 LSB | 56.7, 0.121 | 493, 0.237 | 22.1, 0.111 | met |
+| model_trigger, model_wake_time (project, model, worst of 64 clock phases) | 1.5 to 3.0 V, 1000 ns | 2.36, 623 | 2.67, 901 | 1.94, 615 | met |
+| logic_bench, logic_reset (sequencer testbench and reset test) | 0 failures, 0 unknowns | 0, 0 | | | met |
+| logic_setup_slack, logic_hold_slack, logic_route (routed sequencer, worst of its slow and fast corners) | at least 0 ns, 0 violations | 4.30 ns, 0.137 ns, 0 | | | met |
 | idd_active, idd_powerdown | 2 uA, 200 nA | 0.064 uA, 58.1 nA | | | met |
 | function | at most 0.5 LSB | 0.020 | 0.028 | 0.292 | met |
 | hbm_idle_node_peak (project) | at most 2.5 V | 2.03 | 2.15 | 1.37 | met, see below |
@@ -92,12 +101,22 @@ Against the schematic targets of the plan's section 4, kept as margins,
 these rows hold with less: settle (0.26 LSB at slow against 0.1),
 kickback_forward (0.133 V at fast against 0.1), trigger at slow (2.67 V,
 2.69 V in the worst mismatch sample, against 2.6), clamp_ramp at fast
-(3.45 uA against 1), wake_time at slow (879 ns against 800) and
-hbm_idle_node_peak (2.15 V against 1.2). input_leakage keeps 20 percent of
-its limit at fast. In the same CI run the block configurations gave 446.5
-ohm for the drawn switch alone at worst (signoff/lavis_switch.toml), 2.645
-V for the drawn detector's trigger at worst and 0.77 ns for the gating's
-stop delay.
+(3.45 uA against 1), wake_time at slow (879 ns against 800, and 901 ns
+at the model's worst clock phase) and hbm_idle_node_peak (2.15 V against
+1.2). input_leakage keeps 20 percent of its limit at fast. In the same CI
+run the block configurations gave 504.5 ohm for the drawn switch alone
+at worst (signoff/lavis_switch.toml), 2.645 V for the drawn
+detector's trigger at worst and 0.77 ns for the gating's stop delay.
+
+The wake bench releases pd 2 ns after a clk edge. The gating releases the
+sequencer's clear 22 to 59 ns later, once the header has brought up its
+rail, so that phase is the worst at tt only. The model bench sweeps 64
+phases with the same corner's block runs, and model_wake_time holds the
+worst of them (901 ns at slow) to the same 1000 ns. The ron bench reads
+dV/dI with a 100 ohm source, since the source does not enter Ron across the
+switch. With the application's 1 kOhm, as up to commit 4f227b5, the pad was
+still settling when each point was read and Ron read 9 to 12 percent low
+(446 against 509 ohm at slow, design notes, section 7).
 
 Compact models have no oxide breakdown, snapback or thermal failure, so
 these benches show that the converter's gate is isolated from the pad, not
@@ -122,16 +141,20 @@ The crossings (`make crossings`, outside CI) ran on commit 1c67310 with
 the extracted core: slow process at 1.32 V and -40 C (slow_high), fast
 process at 1.08 V and 85 C (fast_low), and each with resistors and
 capacitors at the opposite extreme (slow_rc_fast, fast_rc_slow). ron (451
-ohm worst, slow_rc_fast), settle (0.312 LSB worst, fast_rc_slow, above the
+ohm worst, slow_rc_fast, with the ron bench's former 1 kOhm source), settle (0.312 LSB worst, fast_rc_slow, above the
 0.3 aimed at), kickback_forward (0.138 V), trigger (1.86 to 2.75 V) and
 clamp (3.45 uA) were met. release missed at fast_rc_slow (1.42 V against
-1.45 V). The supply rows, which the specification sets at typical only,
-read 2.27 uA active and 1923 nA in power-down at fast_rc_slow and 1432 nA
-in power-down at fast_low. wake stopped with 'timestep too small' at
+1.45 V). Less hysteresis, and a wider first-stage pull-up, raised the
+release there but took the power-down HBM peak at slow past 2.5 V (design
+notes, section 7), so the miss stands in `signoff/pending`. The supply
+rows, which the specification sets at typical, 1.2 V and 27 C only, are
+not judged at the crossings. Their figures are recorded here: 2.27 uA
+active and 1923 nA in power-down at fast_rc_slow, and 1432 nA in
+power-down at fast_low. wake stopped with 'timestep too small' at
 slow_high and slow_rc_fast at the default truncation-error tolerance it had
 in that commit; with trtol=1, which it has since, `signoff sim
 crossings/lavis.toml wake` ran at all four crossings (816 ns and 502 ohm
-worst, slow_rc_fast). The misses stand in `signoff/pending`.
+worst, slow_rc_fast).
 
 ## 3 Use
 
@@ -180,33 +203,37 @@ that failed stands in the pending list, `signoff/pending`.
 
 ## 5 Status
 
-The last `signoff run` does not sign Lavis off. The CI run of 8dc7432
+The last `signoff run` does not sign Lavis off. The CI run of 29c2741
 (`bash .ci/run` on a clean clone with shared/ beside it and an empty HOME)
-took 1473 s (25 minutes) on 8 cores and exited 0. It ended SIGNOFF OPEN on
+took 1390 s (23 minutes) on 8 cores and exited 0. It ended SIGNOFF OPEN on
 signoff/lavis.toml: every row that failed stands in `signoff/pending`
-(hbm_node_peak, hbm_vdd_peak, hbm_idle_vdd_peak, hbm_oxide, hbm_idle_oxide,
-and the model, logic and flow rows that are not built yet). Its spec check
-took 1397 s, and the planted fault well_on_pad was caught.
-signoff/lavis_detector.toml, signoff/lavis_gating.toml and
-signoff/lavis_switch.toml each ended SIGNOFF PASS beside it, with clean DRC
-and matching LVS and, for the detector and the switch, their planted faults
-caught, and the project's tests (`make check`, 91 cases) passed. The CI
-run of 1c67310, whose benches differ only in the wake bench's
-truncation-error tolerance, took 1476 s and gave the same figures (wake_time
-within 0.01 ns).
+(hbm_node_peak, hbm_vdd_peak, hbm_idle_vdd_peak, hbm_oxide and
+hbm_idle_oxide). Its spec check took 1239 s, and its four planted faults
+were caught in 136 s: the switch's well strapped to the pad
+(kickback_forward), the switch's pMOS left at one 1 um finger (ron, and the
+model's own model_ron_max) and the READY flop without its asynchronous
+clear (logic_reset). signoff/lavis_detector.toml, signoff/lavis_gating.toml
+and signoff/lavis_switch.toml each ended SIGNOFF PASS beside it, with clean
+DRC and matching LVS and, for the detector and the switch, their planted
+layout faults caught. The project's tests (`make check`, 180 cases) passed,
+and `make plots` drew the curves from the run's folders.
 
-The benches took 178 CPU-minutes in the run of 8dc7432, against 304 in
-the CI run of feee3b7 (41 minutes): pulses 36, hbm 25, ron 22, hbm_neg 18,
-trigger 16.5, system 13, startup 11, hbm_idle 8, wake 8, supply 7, leakage 5,
-hbm_neg_idle 4, the rest 5; the longest run took 9.6 minutes. Design notes
-22 to 24 give what was changed and what each change moved. The plan's
-budget of 6000 CPU-seconds for a whole run is not kept: the extracted macro
-has 667 transistors, half of them in the sequencer, and the clocked benches
-spend most of their time in their wake-ups, while the sequencer is clocked
-(design note 24).
+The run time depends on the machine. The CI run of ddb0329, whose benches
+differ from 29c2741 only in the model bench running twice at tt and fast,
+took 1939 s: the same trigger bench ran 27 percent slower on the idle
+machine then than 2 hours earlier, and the benches took 229 CPU-minutes
+against 159 in the run of 29c2741 (pulses 29, hbm 23, ron 20, hbm_neg 16,
+trigger 15, system 11, startup 9, hbm_idle 8, wake 7, supply 6, leakage 5,
+hbm_neg_idle 4, model 3, the rest 5). The two extra model runs account
+for about 6 of the 70 CPU-minutes between them, and the slower machine for
+the rest. The CI run of b0fad6c, identical
+in its benches to 29c2741, took 1492 s, and failed because two planted
+faults redrew the core at once (design notes, section 7, note 15). The
+plan's budget of 6000 CPU-seconds for a whole run is not kept: the
+extracted macro has 667 transistors, half of them in the sequencer, and
+the clocked benches spend most of their time in their wake-ups, while the
+sequencer is clocked (design note 24).
 
-Every open row stands in `signoff/pending` with its reason, as does every
-part of the specification that is not built yet: the real-number model,
-the sequencer's logic bench, reset test and flow, the datasheet, and two
-planted faults. The crossings there come from `make crossings` on 1c67310
-(section 2).
+Every open row stands in `signoff/pending` with its reason. Beside the HBM
+rows it holds one crossing, the detector's release at fast_rc_slow, from
+`make crossings` on 1c67310 (section 2).

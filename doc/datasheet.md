@@ -98,29 +98,33 @@ The runs are named as follows.
 
 | Run | What was run |
 |---|---|
-| CI 8dc7432 | `bash .ci/run` on a clean clone of commit 8dc7432, which ran `signoff run signoff/lavis.toml` (figures from its values.csv) and the block configurations beside it |
+| CI 29c2741 | `bash .ci/run` on a clean clone of commit 29c2741, which ran `signoff run signoff/lavis.toml` (figures from its values.csv and the model bench's run folders) and the block configurations beside it, then drew the curves of section 7 from its run folders |
 | crossings 1c67310 | `make crossings` on commit 1c67310, with the extracted core |
-| plots 4f227b5 | `signoff sim` of the ron bench at the three corners (VDD = 1.08 V) and of the settle, hbm and wake benches at tt, on commit 4f227b5 with the plot outputs added to the benches |
+
+The ron bench reads dV/dI across the switch with a 100 ohm source, which
+does not enter the figure. With the application's 1 kOhm the pad was still
+settling when each point was read, and Ron read 9 to 12 percent low (446
+against 509 ohm at slow).
 
 The characteristics of the macro are given below, with the worst mismatch
 sample where a row draws samples.
 
 | Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Switch on-resistance, highest over 0 V to VDD, VDD = 1.08 V (ohm) | ron | at most 1000 | 51.7 | 446 | 20.3 | extracted core | CI 8dc7432 | met |
-| As above, worst of 20 mismatch samples a corner (ohm) | ron_mismatch | at most 1000 | 52.2 | 455 | 20.4 | extracted core | CI 8dc7432 | met |
-| Error at the CDAC 100 ns after a 0-to-VDD source step, untrimmed (LSB) | settle | at most 0.5 | 0.134 | 0.263 | 0.178 | extracted core | CI 8dc7432 | met |
-| Largest forward bias of a switch junction to its well under CDAC kickback (V) | kickback_forward | at most 0.3 | 0.096 | 0.074 | 0.133 | extracted core | CI 8dc7432 | met |
-| DC input current of the ready macro, worst of pad at 0 V, VDD/2 and VDD (nA) | input_leakage | at most 100 | 6.07 | 0.88 | 79.9 | extracted core | CI 8dc7432 | met |
-| VDD at which the clamp conducts 1 mA on a slow ramp (V) | trigger | 1.5 to 3.0 | 2.36 | 2.67 | 1.94 | extracted core | CI 8dc7432 | met |
-| VDD at which trig releases on a slow falling ramp (V) | release | at least 1.45 | 2.05 | 2.41 | 1.57 | extracted core | CI 8dc7432 | met |
-| Trigger and release, worst of 20 mismatch samples a corner (V) | trigger_mismatch, release_mismatch | as above | 2.38, 2.03 | 2.69, 2.40 | 1.92, 1.54 | extracted core | CI 8dc7432 | met |
-| Clamp current in DC at 1.32 V, 85 C (uA) | clamp_dc | at most 10 | 0.008 | 0.002 | 0.039 | extracted core | CI 8dc7432 | met |
-| Peak clamp current on a 100 ns ramp to 1.32 V, 85 C (uA) | clamp_ramp | at most 10 | 0.50 | 0.11 | 3.45 | extracted core | CI 8dc7432 | met |
-| Supply current, active, leakage included (uA) | idd_active | at most 2 | 0.064 | not run | not run | extracted core | CI 8dc7432 | met |
-| Supply current in power-down (nA) | idd_powerdown | at most 200 | 58.1 | not run | not run | extracted core | CI 8dc7432 | met |
-| Supply current in power-down at 85 C (nA) | idd_powerdown_hot (stretch) | at most 50 | 320 | not run | not run | extracted core | CI 8dc7432 | not met |
-| Whole macro from power-up, worst sampled error over a conversion sequence (LSB) | function | at most 0.5 | 0.020 | 0.028 | 0.292 | extracted core | CI 8dc7432 | met |
+| Switch on-resistance, highest over 0 V to VDD, VDD = 1.08 V (ohm) | ron | at most 1000 | 57.0 | 509 | 22.2 | extracted core | CI 29c2741 | met |
+| As above, worst of 20 mismatch samples a corner (ohm) | ron_mismatch | at most 1000 | 57.6 | 519 | 22.3 | extracted core | CI 29c2741 | met |
+| Error at the CDAC 100 ns after a 0-to-VDD source step, untrimmed (LSB) | settle | at most 0.5 | 0.134 | 0.263 | 0.178 | extracted core | CI 29c2741 | met |
+| Largest forward bias of a switch junction to its well under CDAC kickback (V) | kickback_forward | at most 0.3 | 0.096 | 0.074 | 0.133 | extracted core | CI 29c2741 | met |
+| DC input current of the ready macro, worst of pad at 0 V, VDD/2 and VDD (nA) | input_leakage | at most 100 | 6.07 | 0.88 | 79.9 | extracted core | CI 29c2741 | met |
+| VDD at which the clamp conducts 1 mA on a slow ramp (V) | trigger | 1.5 to 3.0 | 2.36 | 2.67 | 1.94 | extracted core | CI 29c2741 | met |
+| VDD at which trig releases on a slow falling ramp (V) | release | at least 1.45 | 2.05 | 2.41 | 1.57 | extracted core | CI 29c2741 | met |
+| Trigger and release, worst of 20 mismatch samples a corner (V) | trigger_mismatch, release_mismatch | as above | 2.38, 2.03 | 2.69, 2.40 | 1.92, 1.54 | extracted core | CI 29c2741 | met |
+| Clamp current in DC at 1.32 V, 85 C (uA) | clamp_dc | at most 10 | 0.008 | 0.002 | 0.039 | extracted core | CI 29c2741 | met |
+| Peak clamp current on a 100 ns ramp to 1.32 V, 85 C (uA) | clamp_ramp | at most 10 | 0.50 | 0.11 | 3.45 | extracted core | CI 29c2741 | met |
+| Supply current, active, leakage included (uA) | idd_active | at most 2 | 0.064 | not run | not run | extracted core | CI 29c2741 | met |
+| Supply current in power-down (nA) | idd_powerdown | at most 200 | 58.1 | not run | not run | extracted core | CI 29c2741 | met |
+| Supply current in power-down at 85 C (nA) | idd_powerdown_hot (stretch) | at most 50 | 320 | not run | not run | extracted core | CI 29c2741 | not met |
+| Whole macro from power-up, worst sampled error over a conversion sequence (LSB) | function | at most 0.5 | 0.020 | 0.028 | 0.292 | extracted core | CI 29c2741 | met |
 
 The specification sets supply current at typical only. At the crossings
 (run crossings 1c67310, extracted core) idd_active read 2.27 uA and
@@ -134,12 +138,13 @@ own configuration. Their figures are listed below.
 
 | Figure | Value | Mark | Run |
 |---|---|---|---|
-| Switch on-resistance, worst corner (signoff/lavis_switch.toml) | 446.5 ohm | extracted | CI 8dc7432 |
-| Detector trigger, worst corner (signoff/lavis_detector.toml) | 2.645 V | extracted | CI 8dc7432 |
-| Gating stop delay, trig_b to en_sw (signoff/lavis_gating.toml) | 0.77 ns | extracted | CI 8dc7432 |
+| Switch on-resistance, worst corner (signoff/lavis_switch.toml) | 504.5 ohm | extracted | CI 29c2741 |
+| Detector trigger, worst corner (signoff/lavis_detector.toml) | 2.645 V | extracted | CI 29c2741 |
+| Gating stop delay, trig_b to en_sw (signoff/lavis_gating.toml) | 0.77 ns | extracted | CI 29c2741 |
 
 At the crossings (run crossings 1c67310, extracted core) ron reached 451
-ohm (slow_rc_fast), settle 0.312 LSB (fast_rc_slow), kickback_forward
+ohm (slow_rc_fast, with the ron bench's former 1 kOhm source, which read
+9 to 12 percent low), settle 0.312 LSB (fast_rc_slow), kickback_forward
 0.138 V, the trigger 1.86 to 2.75 V and the clamp 3.45 uA, all within
 their limits. release read 1.42 V at fast_rc_slow against 1.45 V, which
 stands as an open crossing.
@@ -167,15 +172,23 @@ The timing figures are given in the next table.
 
 | Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| pd release to ready, release 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 563 | extracted core | CI 8dc7432 | met |
-| Highest Ron over 0 V to VDD with the gates frozen when ready rises (ohm) | wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 8dc7432 | met |
-| End of a pd or trig pulse of 20, 60 or 150 ns to ready, worst (ns) | pulse_wake_time | at most 1000 | 626 | 841 | 670 | extracted core | CI 8dc7432 | met |
-| Highest Ron when ready rises after such a pulse (ohm) | pulse_wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 8dc7432 | met |
-| rst_n release to ready after power-up, worse of a 10 ns and a 10 us ramp (ns) | startup_ready | at most 1000 | 564 | 817 | 563 | extracted core | CI 8dc7432 | met |
+| pd release to ready, release 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 563 | extracted core | CI 29c2741 | met |
+| Highest Ron over 0 V to VDD with the gates frozen when ready rises (ohm) | wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 29c2741 | met |
+| End of a pd or trig pulse of 20, 60 or 150 ns to ready, worst (ns) | pulse_wake_time | at most 1000 | 626 | 841 | 670 | extracted core | CI 29c2741 | met |
+| Highest Ron when ready rises after such a pulse (ohm) | pulse_wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 29c2741 | met |
+| rst_n release to ready after power-up, worse of a 10 ns and a 10 us ramp (ns) | startup_ready | at most 1000 | 564 | 817 | 563 | extracted core | CI 29c2741 | met |
+| pd release to ready, worst of 64 clock phases (ns) | model_wake_time | at most 1000 | 623 | 901 | 615 | model | CI 29c2741 | met |
+
+The gating releases the sequencer's clear 22 to 59 ns after pd falls, once
+the header has brought up the sequencer's rail. A clear released while clk
+is high gives an early clock edge, and one released just after clk falls
+waits for the next, so the wake bench's phase (pd 2 ns after a clk edge)
+is the worst at tt only. The model bench sweeps 64 phases with the block
+runs of the same corner, which gives the model_wake_time row.
 
 After power-up trig, the switch well and the clamp current settle at every
 corner (rows startup_trig, startup_well and startup_clamp, met in CI
-8dc7432). The wake bench ran at all four crossings with 816 ns and 502 ohm
+29c2741). The wake bench ran at all four crossings with 816 ns and 502 ohm
 at worst (slow_rc_fast, `signoff sim crossings/lavis.toml wake`, extracted
 core).
 
@@ -206,16 +219,16 @@ from each case's waveforms.
 
 | Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Peak ain, awake and mid-wake (V) | hbm_node_peak | at most 2.5 | 4.58 | 4.26 | 4.70 | extracted core | CI 8dc7432 | not met |
-| Peak ain, power-down and unpowered (V) | hbm_idle_node_peak | at most 2.5 | 2.03 | 2.15 | 1.37 | extracted core | CI 8dc7432 | met |
-| Peak of the floating VDD, awake and mid-wake (V) | hbm_vdd_peak | at most 3.3 | 2.90 | 3.39 | 2.96 | extracted core | CI 8dc7432 | not met at slow |
-| Peak of the floating VDD, power-down and unpowered (V) | hbm_idle_vdd_peak | at most 3.3 | 2.91 | 3.40 | 2.97 | extracted core | CI 8dc7432 | not met at slow |
-| Peak thin-oxide voltage, awake and mid-wake (V) | hbm_oxide | at most 2.5 | 3.17 | 3.40 | 3.26 | extracted core | CI 8dc7432 | not met |
-| Peak thin-oxide voltage, power-down and unpowered (V) | hbm_idle_oxide | at most 2.5 | 3.07 | 3.40 | 3.14 | extracted core | CI 8dc7432 | not met |
-| Peak thin-oxide voltage, -2 kV, awake and mid-wake (V) | hbm_neg_oxide | at most 2.5 | 2.03 | 2.00 | 2.07 | extracted core | CI 8dc7432 | met |
-| Peak thin-oxide voltage, -2 kV, power-down and unpowered (V) | hbm_neg_idle_oxide | at most 2.5 | 2.07 | 2.01 | 2.18 | extracted core | CI 8dc7432 | met |
-| Lowest ain, -2 kV, awake and mid-wake (V) | hbm_negative_node_min (stretch) | at least -0.5 | -0.97 | -1.01 | -0.93 | extracted core | CI 8dc7432 | not met |
-| Lowest ain, -2 kV, power-down and unpowered (V) | hbm_neg_idle_node_min (stretch) | at least -0.5 | -0.89 | -0.87 | -0.86 | extracted core | CI 8dc7432 | not met |
+| Peak ain, awake and mid-wake (V) | hbm_node_peak | at most 2.5 | 4.58 | 4.26 | 4.70 | extracted core | CI 29c2741 | not met |
+| Peak ain, power-down and unpowered (V) | hbm_idle_node_peak | at most 2.5 | 2.03 | 2.15 | 1.37 | extracted core | CI 29c2741 | met |
+| Peak of the floating VDD, awake and mid-wake (V) | hbm_vdd_peak | at most 3.3 | 2.90 | 3.39 | 2.96 | extracted core | CI 29c2741 | not met at slow |
+| Peak of the floating VDD, power-down and unpowered (V) | hbm_idle_vdd_peak | at most 3.3 | 2.91 | 3.40 | 2.97 | extracted core | CI 29c2741 | not met at slow |
+| Peak thin-oxide voltage, awake and mid-wake (V) | hbm_oxide | at most 2.5 | 3.17 | 3.40 | 3.26 | extracted core | CI 29c2741 | not met |
+| Peak thin-oxide voltage, power-down and unpowered (V) | hbm_idle_oxide | at most 2.5 | 3.07 | 3.40 | 3.14 | extracted core | CI 29c2741 | not met |
+| Peak thin-oxide voltage, -2 kV, awake and mid-wake (V) | hbm_neg_oxide | at most 2.5 | 2.03 | 2.00 | 2.07 | extracted core | CI 29c2741 | met |
+| Peak thin-oxide voltage, -2 kV, power-down and unpowered (V) | hbm_neg_idle_oxide | at most 2.5 | 2.07 | 2.01 | 2.18 | extracted core | CI 29c2741 | met |
+| Lowest ain, -2 kV, awake and mid-wake (V) | hbm_negative_node_min (stretch) | at least -0.5 | -0.97 | -1.01 | -0.93 | extracted core | CI 29c2741 | not met |
+| Lowest ain, -2 kV, power-down and unpowered (V) | hbm_neg_idle_node_min (stretch) | at least -0.5 | -0.89 | -0.87 | -0.86 | extracted core | CI 29c2741 | not met |
 
 The awake cases fail because the switch's pad-facing sense is thick oxide
 and reacts too late to the 10 ps edge, while the pad starts at VDD. ain
@@ -233,9 +246,7 @@ hbm_idle_node_peak holds with less margin than the table shows.
 
 The curves are drawn by scripts/plots.py from the run folders that a
 sign-off run leaves, and each names the commit it was made on. The copies
-here come from the run plots 4f227b5 (extracted core). The figures printed
-on them match those of CI 8dc7432 for ron at all three corners and for
-settle, hbm and wake at tt.
+here were drawn from the run folders of CI 29c2741 (extracted core).
 
 Switch on-resistance against pad voltage at VDD = 1.08 V, each point one
 dV/dI step of the ron bench:
@@ -248,7 +259,7 @@ error in LSB of VDD/1024:
 ![Settling at the CDAC](plots/settle.png)
 
 Pad, ain and the floating VDD in the HBM case with the highest ain peak
-among the hbm runs in the folder (tt alone in plots 4f227b5):
+among the hbm runs of the three corners:
 
 ![Worst HBM case](plots/hbm.png)
 
@@ -267,9 +278,9 @@ the GDS by scripts/plots.py.
 
 | Block | Size | DRC | LVS | Run |
 |---|---|---|---|---|
-| lavis_detector | 169.5 x 168.1 um | clean | match | CI 8dc7432 |
-| lavis_switch | 485.0 x 87.5 um | clean | match | CI 8dc7432 |
-| lavis_gating | 311.2 x 110.3 um | clean | match | CI 8dc7432 |
+| lavis_detector | 169.5 x 168.1 um | clean | match | CI 29c2741 |
+| lavis_switch | 485.0 x 87.5 um | clean | match | CI 29c2741 |
+| lavis_gating | 311.2 x 110.3 um | clean | match | CI 29c2741 |
 
 The n-well of the switch is not extracted, so cells/lavis.sp adds 200 fF
 from the well to vss beside the extracted switch, sized from the drawn
@@ -308,10 +319,28 @@ runs Verilator's lint on the model, simulates the blocks at the corner,
 writes the table, runs the model in Icarus and measures it through its
 ports. The model's mid-rail Ron is compared with an independent transistor
 run, a current step at pad = VDD/2 that is not a point of the table. The
-figures of run CI FILLCOMMIT are given below, beside the transistor
+figures of run CI 29c2741 are given below, beside the transistor
 benches' figures of the same run.
 
-FILLMODELTABLE
+| Figure | Row | Limit | tt | slow | fast | Mark |
+|---|---|---|---|---|---|---|
+| Ron at mid-rail, independent transistor run (ohm) | | | 28.6 | 463 | 10.8 | extracted core |
+| Ron at mid-rail, model (ohm) | | | 28.8 | 479 | 10.9 | model |
+| Difference of the model's Ron from the transistors' (%) | model_ron | at most 10 at tt | 0.78 | 3.26 | 0.65 | model |
+| Highest Ron over 0 V to VDD at VDD = 1.08 V, model (ohm) | model_ron_max | at most 1000 | 56.7 | 493 | 22.1 | model |
+| As above, ron bench (ohm) | ron | at most 1000 | 57.0 | 509 | 22.2 | extracted core |
+| Settling error 100 ns after a 0-to-VDD step, model (LSB) | model_settle | at most 0.5 | 0.121 | 0.237 | 0.111 | model |
+| As above, settle bench (LSB) | settle | at most 0.5 | 0.134 | 0.263 | 0.178 | extracted core |
+| Trigger voltage, model (V) | model_trigger | 1.5 to 3.0 | 2.36 | 2.67 | 1.94 | model |
+| As above, trigger bench (V) | trigger | 1.5 to 3.0 | 2.36 | 2.67 | 1.94 | extracted core |
+| pd release to ready, model, worst of 64 phases (ns) | model_wake_time | at most 1000 | 623 | 901 | 615 | model |
+| As above, wake bench, pd 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 563 | extracted core |
+
+The block runs gave these parameters: the gating's clear delay of 30, 59
+and 22 ns, en_sw to sw_ok of 270, 503 and 285 ns, and 5.2 to 5.5 pF on the
+pad and 0.8 to 1.6 pF on ain, at tt, slow and fast. The table's 20 mV
+grid misses the top of the sharp Ron peak at slow, so the model's highest
+Ron there reads 493 against 509 ohm from the ron bench's 10 mV steps.
 
 The model's limits are these. One pole under-reads settling at fast,
 because the pad-to-gp capacitor of the switch adds a slower tail (Lavis
@@ -324,37 +353,48 @@ worst phase at tt only (section 5).
 
 ## 10 Sign-off status
 
-The last `signoff run signoff/lavis.toml` (CI 8dc7432) ended SIGNOFF OPEN,
+The last `signoff run signoff/lavis.toml` (CI 29c2741) ended SIGNOFF OPEN,
 with every failed row on the pending list, and the three block
-configurations ended SIGNOFF PASS beside it. The planted fault well_on_pad
-was caught. The rows that are not met are listed below with their worst
+configurations ended SIGNOFF PASS beside it. Every planted fault was
+caught: the two circuit faults (the switch's well strapped to the pad, and
+the switch's pMOS left at one 1 um finger, which fails the ron row and the
+model's own Ron row), the layout faults of the block configurations, and
+the logic fault (the READY flop without its asynchronous clear). The rows that are not met are listed below with their worst
 figure and the best one recorded. Every figure here is marked extracted
 core.
 
 | Row | Limit | Worst | Best recorded | Reason |
 |---|---|---|---|---|
-| hbm_node_peak | at most 2.5 V | 4.70 V at fast (CI 8dc7432) | 2.72 V at tt, with the pad left where a failed operating point put it (Lavis design notes, section 4, attempt 3) | The thick-oxide pad sense opens the switch too late on the 10 ps edge |
-| hbm_vdd_peak | at most 3.3 V | 3.39 V at slow (CI 8dc7432) | 3.34 V at slow with a truncation-error tolerance of 2, which the bench does not use | The zap's tail recharges the floating VDD after the detector releases |
-| hbm_idle_vdd_peak | at most 3.3 V | 3.40 V at slow (CI 8dc7432) | as the figure | As hbm_vdd_peak |
-| hbm_oxide | at most 2.5 V | 3.40 V at slow (CI 8dc7432) | as the figure | Every thin device on vdd sees the VDD peak |
-| hbm_idle_oxide | at most 2.5 V | 3.40 V at slow (CI 8dc7432) | as the figure | As hbm_oxide |
-| hbm_negative_node_min (stretch) | at least -0.5 V | -1.01 V at slow (CI 8dc7432) | as the figure | An isolated p-well for the switch nMOS is still needed (Lavis design review record, FR-3) |
-| hbm_neg_idle_node_min (stretch) | at least -0.5 V | -0.89 V at tt (CI 8dc7432) | as the figure | As hbm_negative_node_min |
-| idd_powerdown_hot (stretch) | at most 50 nA | 320 nA at 85 C (CI 8dc7432) | as the figure | The detector draws 288 nA of it (FR-9) |
-| release at the crossing fast_rc_slow | at least 1.45 V | 1.42 V (crossings 1c67310) | as the figure | Outside the sign-off corners, listed as open |
+| hbm_node_peak | at most 2.5 V | 4.70 V at fast (CI 29c2741) | 2.72 V at tt, with the pad left where a failed operating point put it (Lavis design notes, section 4, attempt 3) | The thick-oxide pad sense opens the switch too late on the 10 ps edge |
+| hbm_vdd_peak | at most 3.3 V | 3.39 V at slow (CI 29c2741) | 3.34 V at slow with a truncation-error tolerance of 2, which the bench does not use | The zap's tail recharges the floating VDD after the detector releases |
+| hbm_idle_vdd_peak | at most 3.3 V | 3.40 V at slow (CI 29c2741) | as the figure | As hbm_vdd_peak |
+| hbm_oxide | at most 2.5 V | 3.40 V at slow (CI 29c2741) | as the figure | Every thin device on vdd sees the VDD peak |
+| hbm_idle_oxide | at most 2.5 V | 3.40 V at slow (CI 29c2741) | as the figure | As hbm_oxide |
+| hbm_negative_node_min (stretch) | at least -0.5 V | -1.01 V at slow (CI 29c2741) | as the figure | An isolated p-well for the switch nMOS is still needed (Lavis design review record, FR-3) |
+| hbm_neg_idle_node_min (stretch) | at least -0.5 V | -0.89 V at tt (CI 29c2741) | as the figure | As hbm_negative_node_min |
+| idd_powerdown_hot (stretch) | at most 50 nA | 320 nA at 85 C (CI 29c2741) | as the figure | The detector draws 288 nA of it (FR-9) |
+| release at the crossing fast_rc_slow | at least 1.45 V | 1.42 V (crossings 1c67310) | 1.60 V with less hysteresis and a wider first-stage pull-up, which took the power-down HBM peak at slow to 2.69 V (design notes, section 7) | Outside the sign-off corners, listed as open |
 
-The rows of the real-number model and of the sequencer's logic have no
-figure yet. Their cells are left empty below.
+The rows of the real-number model and of the sequencer's logic are listed
+below.
 
 | Row | Limit | Figure | Mark | Run | Status |
 |---|---|---|---|---|---|
-| model_ron | at most 10 % | | model | | not measured |
-| logic_bench (failures of the self-checking sequencer bench) | at most 0 | | | | not measured |
-| logic_reset (unknown outputs after reset in Icarus) | at most 0 | | | | not measured |
-| logic_setup_slack (routed sequencer, slow and fast) | at least 0 ns | | | | not measured |
-| logic_hold_slack (routed sequencer, slow and fast) | at least 0 ns | | | | not measured |
-| logic_route (routing violations) | at most 0 | | | | not measured |
+| model_ron (model against the transistors at mid-rail, tt) | at most 10 % | 0.78 % | model | CI 29c2741 | met |
+| logic_bench (failures of the self-checking sequencer testbench) | at most 0 | 0 | RTL in Icarus | CI 29c2741 | met |
+| logic_reset (unknown outputs after a clear, RTL and Yosys netlist in Icarus) | at most 0 | 0 | RTL and netlist | CI 29c2741 | met |
+| logic_setup_slack (routed sequencer, worst of slow and fast, 5 % derate) | at least 0 ns | 4.30 ns | routed | CI 29c2741 | met |
+| logic_hold_slack (as above) | at least 0 ns | 0.137 ns | routed | CI 29c2741 | met |
+| logic_route (violations after detailed routing) | at most 0 | 0 | routed | CI 29c2741 | met |
 
-Every other row of signoff/lavis.toml was met in CI 8dc7432 at every
-corner where it applies. The second circuit fault (one that moves a figure
-of the model) and the logic fault wait for the model and the logic bench.
+The sequencer is placed and routed by the stock OpenROAD flow in a 100 um
+square, with clk, rst_n and pd on its west edge and trig, sw_ok, en and
+ready on its east edge, toward the analog core. The flow infers no gating
+check on the clock gate's enable, so the timing of that enable against clk
+is argued in the RTL and not checked by the flow. LVS of the routed block
+is not run, because the flow's LVS step fails as installed. A glitch of
+sw_ok that one clock edge samples does reach READY, as a two-flop
+synchroniser allows.
+
+Every other row of signoff/lavis.toml was met in CI 29c2741 at every
+corner where it applies.
