@@ -11,6 +11,9 @@ import sys
 
 import numpy
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import columns  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "lavis_model.sv"
@@ -162,21 +165,9 @@ def environment(name):
 def read_columns(path, names):
     """Columns of an ngspice wrdata file written with one scale and names."""
     try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 3:
-        raise BenchError(f"{path}: no data")
-    header = [word.lower() for word in lines[0].split()]
-    if header != ["time"] + [name.lower() for name in names]:
-        raise BenchError(f"{path}: columns {header}, expected time and {names}")
-    try:
-        rows = numpy.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise BenchError(f"{path}: an unreadable number")
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise BenchError(f"{path}: ragged rows")
-    return {name: rows[:, index] for index, name in enumerate(header)}
+        return columns.read_columns(path, ["time"] + list(names))
+    except columns.ColumnError as error:
+        raise BenchError(str(error))
 
 
 def run(command, folder, log):

@@ -20,6 +20,7 @@ import tomllib
 import numpy
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import columns  # noqa: E402
 from oxide_peak import OxideError, read_raw  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -110,28 +111,10 @@ def run_conditions(run, corner):
 
 def read_columns(path, names):
     """Columns of a whitespace table whose first line names them."""
-    lines = read_text(path).splitlines()
-    if not lines:
-        raise PlotError(f"{path} is empty")
-    header = [word.lower() for word in lines[0].split()]
-    if header != [name.lower() for name in names]:
-        raise PlotError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: unreadable line {line.strip()!r}")
-        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
-            raise PlotError(f"{path}:{number}: unreadable line {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise PlotError(f"{path} holds {len(rows)} data lines")
-    table = numpy.array(rows)
-    return {name: table[:, index] for index, name in enumerate(names)}
+    try:
+        return columns.read_columns(path, names)
+    except columns.ColumnError as error:
+        raise PlotError(str(error))
 
 
 def crossing(time, values, level):

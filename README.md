@@ -194,6 +194,7 @@ that failed stands in the pending list, `signoff/pending`.
 | scripts/model_bench.py | The model bench: block runs, parameter table and model run |
 | scripts/logic_bench.sh | Runs the sequencer's testbench and reset test |
 | scripts/plots.py | Draws the datasheet's curves from sign-off run folders |
+| scripts/columns.py | Reads the named-column data files that the benches write, for the model bench and the plot script |
 | benches/ | ngspice testbenches, and converter.sp, the converter's sampler and CDAC that load ain; the model's decks and testbench in benches/model, the sequencer's testbenches in benches/logic |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | layout/lavis_core.py | KLayout script that draws the detector, the switch and the gating from the kit's PCells |
