@@ -229,7 +229,11 @@ hbm_neg_idle 4, model 3, the rest 5). The two extra model runs account
 for about 6 of the 70 CPU-minutes between them, and the slower machine for
 the rest. The CI run of b0fad6c, identical
 in its benches to 29c2741, took 1492 s, and failed because two planted
-faults redrew the core at once (design notes, section 7, note 15). The
+faults redrew the core at once (design notes, section 7, note 15). The CI
+runs of e01db7d and 233d675, again with the same benches and figures, took
+1570 s and 1840 s. In the second the benches took 215 CPU-minutes, so it
+ran over the 30 minutes aimed at, and the same trigger bench on the idle
+machine took 21.8 s against 17.6 s in the morning. The
 plan's budget of 6000 CPU-seconds for a whole run is not kept: the
 extracted macro has 667 transistors, half of them in the sequencer, and
 the clocked benches spend most of their time in their wake-ups, while the
