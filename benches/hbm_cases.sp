@@ -15,10 +15,16 @@
 .csparam mode_first  = {mode_first}
 .csparam mode_second = {mode_second}
 .csparam vdd_level = {vdd}
+.csparam truncation_tolerance = {truncation_tolerance}
+.csparam step_limit  = {step_limit}
 
 .control
 let node_peak_v    = -1e3
 let node_min_v     = 1e3
+let node_peak_inductor_v = -1e3
+let node_peak_step_v     = -1e3
+let node_min_inductor_v  = 1e3
+let node_min_step_v      = 1e3
 let pad_peak_v     = -1e3
 let pad_min_v      = 1e3
 let vdd_peak_v     = -1e3
@@ -65,9 +71,11 @@ foreach slot 1 2
     alterparam lhbm = $inductance
     reset
 
+    * The tolerance goes after the reset, which restores the deck's options.
+    option trtol=$&truncation_tolerance
     save v(ain) v(pad) v(vdd) v(ready) v(x1.en) v(x1.xanalog.en_sw) v(x1.xanalog.xswitch.gn)
     let tstop = tz + 5u
-    tran 1n $&tstop 0 5n
+    tran 1n $&tstop 0 $&step_limit
 
     let tend = time[length(time) - 1]
     if tend < tstop - 1n
@@ -165,6 +173,14 @@ foreach slot 1 2
 
     let node_peak_v    = max(node_peak_v, ain_max)
     let node_min_v     = min(node_min_v, ain_min)
+    let series = $inductance
+    if series > 1n
+      let node_peak_inductor_v = max(node_peak_inductor_v, ain_max)
+      let node_min_inductor_v  = min(node_min_inductor_v, ain_min)
+    else
+      let node_peak_step_v     = max(node_peak_step_v, ain_max)
+      let node_min_step_v      = min(node_min_step_v, ain_min)
+    end
     let pad_peak_v     = max(pad_peak_v, pad_max)
     let pad_min_v      = min(pad_min_v, pad_min)
     let vdd_peak_v     = max(vdd_peak_v, vdd_max)
@@ -175,9 +191,13 @@ end
 
 if vzap > 0
   echo "node_peak_v = $&node_peak_v"
+  echo "node_peak_inductor_v = $&node_peak_inductor_v"
+  echo "node_peak_step_v = $&node_peak_step_v"
   echo "pad_peak_v = $&pad_peak_v"
 else
   echo "node_min_v = $&node_min_v"
+  echo "node_min_inductor_v = $&node_min_inductor_v"
+  echo "node_min_step_v = $&node_min_step_v"
   echo "pad_min_v = $&pad_min_v"
 end
 echo "vdd_peak_v = $&vdd_peak_v"

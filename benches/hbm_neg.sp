@@ -12,13 +12,16 @@ Lavis human-body model, -2 kV into the pad, awake and mid-wake
 * truncation error tolerance, or with 3, both stopped with 'timestep too
 * small' at some corner. 2 gives the figures of 1 in both negative
 * benches, to 0.2 mV at every corner, in less CPU time.
+.param truncation_tolerance = 2
+.param step_limit           = 5n
+
 * Newton's current test at vdd sums the leakage of the clamp and the pad
 * diodes, 9 mm of device width, and could not be met to the default 1 pA
 * in the tail of a zap. 100 pA is far below every current measured here.
 * A charge tolerance of 1e-16, once tried here, stopped the 10 ps zap at
 * fast on its first time point and made the slow corner five times slower,
 * so none is set.
-.option trtol=2 abstol=1e-10
+.option abstol=1e-10
 
 .include hbm_network.sp
 .include hbm_cases.sp

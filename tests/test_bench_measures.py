@@ -26,6 +26,7 @@ OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
 
 CIRCUIT_INCLUDES = re.compile(r"^\.include\s+(\.\./cells/lavis\.sp|converter\.sp|\.\./build/\S+)\s*$",
                               re.IGNORECASE | re.MULTILINE)
+BENCH_INCLUDES = re.compile(r"^\.include\s+(?!converter\.sp)(\w+\.sp)\s*$", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
@@ -40,10 +41,14 @@ def run_deck(tmp_path, bench, stub, vdd=1.2, params=None):
         pytest.fail(f"kit standard cells missing: {STDCELLS}")
 
     title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+    body = BENCH_INCLUDES.sub(lambda match: (BENCHES / match.group(1)).read_text(), body)
     count = len(CIRCUIT_INCLUDES.findall(body))
     assert count >= 1, f"{bench}.sp includes no circuit to replace"
     body = CIRCUIT_INCLUDES.sub("", body, count=count)
 
+    # As in signoff, the parameters come again at the end, past any default
+    # that the deck sets itself.
+    settings = [f".param vdd={vdd}"] + [f".param {name}={value}" for name, value in (params or {}).items()]
     header = "\n".join([
         f".lib {MODELS}/cornerMOSlv.lib mos_tt",
         f".lib {MODELS}/cornerMOShv.lib mos_tt",
@@ -51,8 +56,8 @@ def run_deck(tmp_path, bench, stub, vdd=1.2, params=None):
         f".include {STUBS / stub}",
         ".option method=gear reltol=1e-4",
         ".temp 27",
-        f".param vdd={vdd}",
-    ] + [f".param {name}={value}" for name, value in (params or {}).items()])
+    ] + settings)
+    body = re.sub(r"^\.end\s*\Z", "\n".join(settings) + "\n.end\n", body, flags=re.MULTILINE | re.IGNORECASE)
     (tmp_path / "run.sp").write_text(f"{title}\n{header}\n{body}")
     (tmp_path / ".spiceinit").write_text(
         "".join(f"osdi {OSDI / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"))
@@ -193,3 +198,63 @@ def test_pulses_fails_when_ready_never_rises(tmp_path):
     result, figures = run_deck(tmp_path, "pulses", "wake_never.sp", params={"pulse_input": 1})
     assert result.returncode != 0
     assert "ron_at_ready_ohm" not in figures
+
+
+# ----------------------------------------------------------------------------
+# hbm: protected node behind 7.5 uH and behind 1 pH, worst of two modes
+# ----------------------------------------------------------------------------
+
+# Each deck's two modes get the levels in the order given, the other two
+# modes the lower one. Behind 1 pH ain steps to 4.6 V less the 7.5 uH level.
+HBM_LEVELS = {
+    "hbm": ("level_awake", "level_mid_wake"),
+    "hbm_idle": ("level_power_down", "level_unpowered"),
+    "hbm_neg": ("level_awake", "level_mid_wake"),
+    "hbm_neg_idle": ("level_power_down", "level_unpowered"),
+}
+
+
+def hbm_params(bench, first, second, **changes):
+    names = ("level_awake", "level_mid_wake", "level_power_down", "level_unpowered")
+    params = {name: min(first, second) for name in names}
+    params.update(dict(zip(HBM_LEVELS[bench], (first, second))))
+    params.update(step_sum=4.6, pad_load=100, stall_time=1)
+    params.update(changes)
+    return params
+
+
+@pytest.mark.parametrize("bench", sorted(HBM_LEVELS))
+@pytest.mark.parametrize("first, second", [(2.0, 1.6), (1.6, 2.0)])
+def test_hbm_node_figures_of_each_network(tmp_path, bench, first, second):
+    params = hbm_params(bench, first, second)
+    if "neg" in bench:
+        figures = figure(tmp_path, bench, "hbm_levels.sp", "node_min_step_v", params=params)
+        assert figures["node_min_inductor_v"] == pytest.approx(-2.0, abs=0.005)
+        assert figures["node_min_step_v"] == pytest.approx(-3.0, abs=0.005)
+        assert figures["node_min_v"] == pytest.approx(-3.0, abs=0.005)
+        assert figures["pad_min_v"] < -100
+    else:
+        figures = figure(tmp_path, bench, "hbm_levels.sp", "node_peak_step_v", params=params)
+        assert figures["node_peak_inductor_v"] == pytest.approx(2.0, abs=0.005)
+        assert figures["node_peak_step_v"] == pytest.approx(3.0, abs=0.005)
+        assert figures["node_peak_v"] == pytest.approx(3.0, abs=0.005)
+        assert figures["pad_peak_v"] > 100
+
+
+@pytest.mark.parametrize("bench", ["hbm", "hbm_neg_idle"])
+def test_hbm_fails_when_the_zap_misses_the_pad(tmp_path, bench):
+    result, figures = run_deck(tmp_path, bench, "hbm_levels.sp",
+                               params=hbm_params(bench, 2.0, 1.6, pad_load="1m"))
+    assert result.returncode != 0
+    assert "the zap did not reach the pad" in result.stdout
+    assert not {"node_peak_inductor_v", "node_min_inductor_v"} & set(figures)
+
+
+@pytest.mark.parametrize("bench", ["hbm_idle", "hbm_neg"])
+def test_hbm_fails_when_the_transient_stops(tmp_path, bench):
+    result, figures = run_deck(tmp_path, bench, "hbm_levels.sp",
+                               params=hbm_params(bench, 2.0, 1.6, stall_time="1.6u"))
+    assert result.returncode != 0
+    assert "the transient stopped" in result.stdout
+    assert not {"node_peak_step_v", "node_min_step_v"} & set(figures)
+
