@@ -3,65 +3,7 @@ Lavis start-up from VDD = 0 on a fast and a slow supply ramp
 * startup.sp  Whole-macro start-up on 10 ns and 10 us ramps
 * ============================================================================
 
-.include ../cells/lavis.sp
-.include converter.sp
-
-* ----------------------------------------------------------------------------
-* Timing
-* ----------------------------------------------------------------------------
-
-* VDD ramps from 0 over tramp. The clock starts 100 ns after the ramp and
-* rst_n is released 200 ns after it, 2 ns past a rising clk edge.
-.param tperiod = 62.5n
-.param tramp   = 10n
-.param tclock  = {tramp + 100n}
-.param trst    = {tclock + 2*tperiod + 2n}
-
-* The truncation-error test reads each charge as at least chgtol, 10 fC by
-* default, more than the whole swing of a logic node of a few fF, so the
-* test does not see a logic edge. Across sw_ok's edge into the synchroniser
-* the step grew to 0.7 ns until Newton failed and the transient stopped
-* with 'timestep too small'. A stricter truncation-error tolerance keeps
-* the steps short over every edge. At the default
-* tolerance the 10 us ramp stopped at slow.
-* 2 gives the figures of 1 at every corner.
-.option trtol=2
-
-* ----------------------------------------------------------------------------
-* Supplies
-* ----------------------------------------------------------------------------
-
-* The bench drivers keep a supply of their own at the corner's VDD, so pd,
-* rst_n and clk sit low into the unpowered macro.
-Vdd    vdd    0 pwl(0 0 {tramp} {vdd})
-Vbench vbench 0 {vdd}
-
-* ----------------------------------------------------------------------------
-* Logic inputs through kit buffers
-* ----------------------------------------------------------------------------
-
-Vclk   clk_in 0 pulse(0 {vdd} {tclock} 1n 1n {tperiod/2-1n} {tperiod})
-Vrst   rst_in 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
-Vpd    pd_in  0 0
-Xclk   clk   clk_in vbench 0 sg13g2_buf_1
-Xrst   rst_n rst_in vbench 0 sg13g2_buf_1
-Xpd    pd    pd_in  vbench 0 sg13g2_buf_1
-
-* The CDAC stays cleared, so its top plate has a DC path.
-Vlow    tie_low    0 0
-Xsample sample     tie_low vbench 0 sg13g2_buf_1
-Xclrlow clear_low  vbench  vbench 0 sg13g2_buf_1
-Xclrhi  clear_high tie_low vbench 0 sg13g2_buf_1
-
-* ----------------------------------------------------------------------------
-* Source, macro and converter
-* ----------------------------------------------------------------------------
-
-Vsrc   src 0 pwl(0 0 {tramp} {0.57*vdd})
-Rsrc   src pad 1k
-
-X1     pad ain vdd 0 pd clk rst_n ready lavis
-Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
+.include startup_network.sp
 
 * ----------------------------------------------------------------------------
 * Measurement
@@ -122,6 +64,24 @@ while $case < 2
   let well_end = v(vdd)[length(time) - 1] - v(x1.well)[length(time) - 1]
   let clamp_end = abs(iclamp[length(time) - 1])*1e6
 
+  * Whole-run peaks, since a fast ramp can fire the clamp for a while and
+  * release it well before the end
+  let clamp_peak = -1
+  let trig_peak = -1e3
+  let clamp_peak = vecmax(abs(iclamp))*1e6
+  let trig_peak = vecmax(v(x1.trig))
+  if clamp_peak < 0 or trig_peak < -100
+    echo "error: no clamp current or trig waveform"
+    quit 1
+  end
+  if $case = 0
+    set short_clamp_peak = $&clamp_peak
+    set short_trig_peak = $&trig_peak
+  else
+    set long_clamp_peak = $&clamp_peak
+    set long_trig_peak = $&trig_peak
+  end
+
   * Reset release and ready
   let trelease = -1
   let tready = -1
@@ -160,6 +120,7 @@ while $case < 2
   let ready_ns = (tready - trelease)*1e9
   echo "ramp $ramp: ready and en_sw at most $&early_ready and $&early_en V before the release"
   echo "ramp $ramp: ready $&ready_ns ns after the release, trig $&trig_end V, vdd - well $&well_end V, clamp $&clamp_end uA"
+  echo "ramp $ramp: peaks over the run, trig $&trig_peak V, clamp $&clamp_peak uA"
   if ready_ns > $worst_ready
     set worst_ready = $&ready_ns
   end
@@ -180,6 +141,10 @@ echo "ready_ns = $worst_ready"
 echo "trig_v = $worst_trig"
 echo "well_v = $worst_well"
 echo "clamp_ua = $worst_clamp"
+echo "trig_peak_short_ramp_v = $short_trig_peak"
+echo "trig_peak_long_ramp_v = $long_trig_peak"
+echo "clamp_peak_short_ramp_ua = $short_clamp_peak"
+echo "clamp_peak_long_ramp_ua = $long_clamp_peak"
 .endc
 
 .end

@@ -258,3 +258,56 @@ def test_hbm_fails_when_the_transient_stops(tmp_path, bench):
     assert "the transient stopped" in result.stdout
     assert not {"node_peak_step_v", "node_min_step_v"} & set(figures)
 
+
+# ----------------------------------------------------------------------------
+# startup and power_up: whole-run peaks of the clamp current and of trig
+# ----------------------------------------------------------------------------
+
+CLAMP_PULSES = {"trig_short": 1.2, "trig_long": 1.0, "clamp_short": "100u", "clamp_long": "40u", "stall_time": 1}
+
+
+@pytest.mark.parametrize("short, long", [((100, 1.2), (40, 1.0)), ((40, 1.0), (100, 1.2))])
+def test_startup_peaks_of_each_ramp(tmp_path, short, long):
+    params = {"clamp_short": f"{short[0]}u", "trig_short": short[1],
+              "clamp_long": f"{long[0]}u", "trig_long": long[1], "stall_time": 1}
+    figures = figure(tmp_path, "startup", "startup_clamp.sp", "clamp_peak_long_ramp_ua", params=params)
+    assert figures["clamp_peak_short_ramp_ua"] == pytest.approx(short[0], rel=0.01)
+    assert figures["clamp_peak_long_ramp_ua"] == pytest.approx(long[0], rel=0.01)
+    assert figures["trig_peak_short_ramp_v"] == pytest.approx(short[1], abs=0.005)
+    assert figures["trig_peak_long_ramp_v"] == pytest.approx(long[1], abs=0.005)
+
+    # Both pulses are over well before the end of the run.
+    assert figures["trig_v"] == pytest.approx(0, abs=0.005)
+    assert figures["clamp_ua"] < 0.1
+    assert figures["ready_ns"] == pytest.approx(300, abs=2)
+
+
+def test_startup_fails_when_the_long_ramp_stops(tmp_path):
+    result, figures = run_deck(tmp_path, "startup", "startup_clamp.sp",
+                               params={**CLAMP_PULSES, "stall_time": "5u"})
+    assert result.returncode != 0
+    assert "the transient stopped" in result.stdout
+    assert "clamp_peak_short_ramp_ua" not in figures
+
+
+@pytest.mark.parametrize("ramp, clamp_ua, trig_v, over_ns", [
+    ("3n", 100, 1.2, 290),
+    ("2u", 40, 1.0, 275),
+])
+def test_power_up_peaks(tmp_path, ramp, clamp_ua, trig_v, over_ns):
+    # The forced current rises and falls over 50 ns, so it is over 10 uA
+    # for 300 ns less 5 ns at each edge at 100 uA, and less 12.5 ns at 40 uA.
+    figures = figure(tmp_path, "power_up", "startup_clamp.sp", "clamp_peak_ua",
+                     params={**CLAMP_PULSES, "tramp": ramp})
+    assert figures["clamp_peak_ua"] == pytest.approx(clamp_ua, rel=0.01)
+    assert figures["trig_peak_v"] == pytest.approx(trig_v, abs=0.005)
+    assert figures["clamp_on_ns"] == pytest.approx(over_ns, rel=0.02)
+    assert figures["clamp_end_ua"] < 0.1
+
+
+def test_power_up_fails_when_the_transient_stops(tmp_path):
+    result, figures = run_deck(tmp_path, "power_up", "startup_clamp.sp",
+                               params={**CLAMP_PULSES, "tramp": "3n", "stall_time": "300n"})
+    assert result.returncode != 0
+    assert "the transient stopped" in result.stdout
+    assert "clamp_peak_ua" not in figures
