@@ -18,8 +18,12 @@ export PDK_ROOT
 
 CROSSINGS        := slow_high,fast_low,slow_rc_fast,fast_rc_slow
 CROSSING_BENCHES := ron settle kickback trigger clamp supply wake
+FINE_CORNER      ?= slow_fine
+FINE_BENCHES     := hbm hbm_idle
+RAMP_CORNERS     ?= tt,slow,fast
+RAMPS            ?= 1n,3n,10n,30n,100n
 
-.PHONY: all test check signoff plots logic flow netlist layout rules crossings clean $(BENCHES)
+.PHONY: all test check signoff plots logic flow netlist layout rules crossings convergence ramps clean $(BENCHES)
 
 # ----------------------------------------------------------------------------
 # Whole-circuit bench at one corner
@@ -27,7 +31,9 @@ CROSSING_BENCHES := ron settle kickback trigger clamp supply wake
 
 all: system
 
-$(BENCHES): netlist
+# Every bench simulates the extracted core, so the drawn blocks and their
+# LVS netlists come first.
+$(BENCHES): netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -144,7 +150,7 @@ test:
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
 # Each bench's table lands in build/crossings/BENCH/spec/table.md.
-crossings: netlist
+crossings: netlist layout
 	@for bench in $(CROSSING_BENCHES); do \
 	    echo "crossings: $$bench"; \
 	    signoff sim crossings/lavis.toml $$bench --corner $(CROSSINGS) --samples 0 \
@@ -152,6 +158,29 @@ crossings: netlist
 	        || echo "crossings: $$bench did not finish, see build/crossings.$$bench.log"; \
 	    grep -E "^row |^$$bench " build/crossings.$$bench.log; \
 	done
+
+# Positive HBM benches at slow with a finer time step, outside CI, side by
+# side on one core each. FINE_CORNER=tt_fine gives the typical corner.
+# Each bench's table lands in build/convergence/BENCH/spec/table.md.
+convergence: netlist layout
+	@for bench in $(FINE_BENCHES); do \
+	    echo "convergence: $$bench at $(FINE_CORNER)"; \
+	    ( signoff sim convergence/lavis.toml $$bench --corner $(FINE_CORNER) -j 1 \
+	        --out build/convergence/$$bench > build/convergence.$$bench.log 2>&1 \
+	        || echo "convergence: $$bench did not finish, see build/convergence.$$bench.log" ) & \
+	done; \
+	wait; \
+	for bench in $(FINE_BENCHES); do \
+	    grep -E "^row |^$$bench " build/convergence.$$bench.log; \
+	done
+
+# Whole-macro power-up over a sweep of VDD ramps, outside CI. The clamp's
+# peak current for each ramp and corner lands in build/ramps/spec/values.csv.
+ramps: netlist layout
+	@signoff sim ramps/lavis.toml power_up --corner $(RAMP_CORNERS) --at tramp=$(RAMPS) -j 2 \
+	    --out build/ramps > build/ramps.log 2>&1 \
+	    || echo "ramps: power_up did not finish, see build/ramps.log"; \
+	grep -E "^power_up " build/ramps.log
 
 clean:
 	rm -rf build spec
