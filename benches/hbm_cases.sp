@@ -9,29 +9,31 @@
 *   4  unpowered    supply at 0 V, reset never released
 * A deck runs two of them, mode_first then mode_second. The mid-wake zap
 * time comes from the en rise of the awake case run before it, since both
-* run the same stimulus up to the zap.
+* run the same stimulus up to the zap. Each figure is the worst of the
+* four runs, and the protected node's also the worst behind each network.
+* The deck sets the truncation-error tolerance and the step limit.
 
-.csparam vzap        = {vzap}
-.csparam mode_first  = {mode_first}
-.csparam mode_second = {mode_second}
-.csparam vdd_level = {vdd}
+.csparam vzap                 = {vzap}
+.csparam mode_first           = {mode_first}
+.csparam mode_second          = {mode_second}
+.csparam vdd_level            = {vdd}
 .csparam truncation_tolerance = {truncation_tolerance}
-.csparam step_limit  = {step_limit}
+.csparam step_limit           = {step_limit}
 
 .control
-let node_peak_v    = -1e3
-let node_min_v     = 1e3
+let node_peak_v          = -1e3
+let node_min_v           = 1e3
 let node_peak_inductor_v = -1e3
 let node_peak_step_v     = -1e3
 let node_min_inductor_v  = 1e3
 let node_min_step_v      = 1e3
-let pad_peak_v     = -1e3
-let pad_min_v      = 1e3
-let vdd_peak_v     = -1e3
-let gn_rise_v      = -1e3
-let en_rise        = -1
-let case_number    = 0
-let half           = 0.5*vdd_level
+let pad_peak_v           = -1e3
+let pad_min_v            = 1e3
+let vdd_peak_v           = -1e3
+let gn_rise_v            = -1e3
+let en_rise              = -1
+let case_number          = 0
+let half                 = 0.5*vdd_level
 
 foreach slot 1 2
   foreach inductance 7.5u 1p
