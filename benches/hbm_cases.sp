@@ -34,6 +34,7 @@ let gn_rise_v            = -1e3
 let en_rise              = -1
 let case_number          = 0
 let half                 = 0.5*vdd_level
+echo "step control: trtol $&truncation_tolerance, step limit $&step_limit s"
 
 foreach slot 1 2
   foreach inductance 7.5u 1p

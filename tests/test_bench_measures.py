@@ -250,10 +250,12 @@ def test_hbm_fails_when_the_zap_misses_the_pad(tmp_path, bench):
     assert not {"node_peak_inductor_v", "node_min_inductor_v"} & set(figures)
 
 
+# The finer step control of `make convergence` comes in as parameters.
 @pytest.mark.parametrize("bench", ["hbm_idle", "hbm_neg"])
 def test_hbm_fails_when_the_transient_stops(tmp_path, bench):
-    result, figures = run_deck(tmp_path, bench, "hbm_levels.sp",
-                               params=hbm_params(bench, 2.0, 1.6, stall_time="1.6u"))
+    params = hbm_params(bench, 2.0, 1.6, stall_time="1.6u", truncation_tolerance=0.5, step_limit="1n")
+    result, figures = run_deck(tmp_path, bench, "hbm_levels.sp", params=params)
+    assert "step control: trtol 0.5, step limit 1E-09 s" in result.stdout
     assert result.returncode != 0
     assert "the transient stopped" in result.stdout
     assert not {"node_peak_step_v", "node_min_step_v"} & set(figures)
