@@ -13,8 +13,7 @@ Lavis power-up from VDD = 0 on one supply ramp
 .control
 set num_threads=1
 
-* Run to 1.5 us past the ramp, as the start-up bench does, with its step
-* limit
+* Run of the same length and step limit as each start-up case
 let tstop = tramp + 100n + 2*62.5n + 2n + 1.5u
 save v(vdd) v(x1.trig)
 + @n.x1.xanalog.xclamp.xm0.nsg13_hv_nmos[ids] @n.x1.xanalog.xclamp.xm1.nsg13_hv_nmos[ids]
