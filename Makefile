@@ -161,26 +161,31 @@ crossings: netlist layout
 
 # Positive HBM benches at slow with a finer time step, outside CI, side by
 # side on one core each. FINE_CORNER=tt_fine gives the typical corner.
-# Each bench's table lands in build/convergence/BENCH/spec/table.md.
+# Each bench's table lands in build/convergence/BENCH/spec/table.md. signoff
+# exits non-zero on a missed row as well, so a run counts as finished when
+# it printed its figures.
 convergence: netlist layout
 	@for bench in $(FINE_BENCHES); do \
 	    echo "convergence: $$bench at $(FINE_CORNER)"; \
-	    ( signoff sim convergence/lavis.toml $$bench --corner $(FINE_CORNER) -j 1 \
-	        --out build/convergence/$$bench > build/convergence.$$bench.log 2>&1 \
-	        || echo "convergence: $$bench did not finish, see build/convergence.$$bench.log" ) & \
+	    signoff sim convergence/lavis.toml $$bench --corner $(FINE_CORNER) -j 1 \
+	        --out build/convergence/$$bench > build/convergence.$$bench.log 2>&1 & \
 	done; \
 	wait; \
+	status=0; \
 	for bench in $(FINE_BENCHES); do \
 	    grep -E "^row |^$$bench " build/convergence.$$bench.log; \
-	done
+	    grep -q "^$$bench $(FINE_CORNER):" build/convergence.$$bench.log \
+	        || { echo "convergence: $$bench did not finish, see build/convergence.$$bench.log"; status=1; }; \
+	done; \
+	exit $$status
 
 # Whole-macro power-up over a sweep of VDD ramps, outside CI. The clamp's
 # peak current for each ramp and corner lands in build/ramps/spec/values.csv.
 ramps: netlist layout
 	@signoff sim ramps/lavis.toml power_up --corner $(RAMP_CORNERS) --at tramp=$(RAMPS) -j 2 \
-	    --out build/ramps > build/ramps.log 2>&1 \
-	    || echo "ramps: power_up did not finish, see build/ramps.log"; \
-	grep -E "^power_up " build/ramps.log
+	    --out build/ramps > build/ramps.log 2>&1; \
+	grep -E "^power_up " build/ramps.log \
+	    || { echo "ramps: power_up did not finish, see build/ramps.log"; exit 1; }
 
 clean:
 	rm -rf build spec
