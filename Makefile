@@ -154,16 +154,16 @@ crossings: netlist layout
 	@for bench in $(CROSSING_BENCHES); do \
 	    echo "crossings: $$bench"; \
 	    signoff sim crossings/lavis.toml $$bench --corner $(CROSSINGS) --samples 0 \
-	        --out build/crossings/$$bench > build/crossings.$$bench.log 2>&1 \
+	        --out build/crossings/$$bench > build/crossings.$$bench.log 2>&1; \
+	    grep -E "^row |^$$bench " build/crossings.$$bench.log \
 	        || echo "crossings: $$bench did not finish, see build/crossings.$$bench.log"; \
-	    grep -E "^row |^$$bench " build/crossings.$$bench.log; \
 	done
 
 # Positive HBM benches at slow with a finer time step, outside CI, side by
 # side on one core each. FINE_CORNER=tt_fine gives the typical corner.
-# Each bench's table lands in build/convergence/BENCH/spec/table.md. signoff
-# exits non-zero on a missed row as well, so a run counts as finished when
-# it printed its figures.
+# Each bench's table lands in build/convergence/BENCH/spec/table.md. As in
+# the crossings, a run counts as finished when it printed its figures,
+# since signoff also exits non-zero on a missed row.
 convergence: netlist layout
 	@for bench in $(FINE_BENCHES); do \
 	    echo "convergence: $$bench at $(FINE_CORNER)"; \
