@@ -204,8 +204,9 @@ def test_pulses_fails_when_ready_never_rises(tmp_path):
 # hbm: protected node behind 7.5 uH and behind 1 pH, worst of two modes
 # ----------------------------------------------------------------------------
 
-# Each deck's two modes get the levels in the order given, the other two
-# modes the lower one. Behind 1 pH ain steps to 4.6 V less the 7.5 uH level.
+# Each deck's two modes get the levels in the order given. Behind 1 pH ain
+# steps to 4.6 V less the 7.5 uH level, so the worse mode behind one network
+# is the better one behind the other.
 HBM_LEVELS = {
     "hbm": ("level_awake", "level_mid_wake"),
     "hbm_idle": ("level_power_down", "level_unpowered"),
