@@ -35,18 +35,35 @@ Cgate gate vss 220f  $ estimated wire load, gate bus across fifteen instances
 * ----------------------------------------------------------------------------
 
 * VDD floats under a zap with only a few pF on it, so 1.33 A would lift it
-* by 2 V in 10 ps. 120 pF slows that to 11 V/ns while the detector fires and
-* the clamp gate charges (about 0.1 ns), which keeps the edge of a zap
-* without series inductance under 3 V. MIM responds within the zap edge,
+* by 2 V in 10 ps. 360 pF slows that to 3.7 V/ns while the detector fires
+* and the clamp gate charges (about 0.2 ns), which keeps the edge of a zap
+* without series inductance near 2.35 V, under the 2.5 V of the thin gates
+* on vdd. 240 pF left 2.47 V at fast. MIM responds within the zap edge,
 * whereas a thick-oxide MOS capacitor of 10 um length showed under 1 pF of
-* its 10 pF in the first 50 ps in simulation, so MIM is used. The eight
-* plates of 100 um x 100 um take 0.08 mm2 beside the clamp.
-XCd0 vdd vss cap_cmim w=100u l=100u  $ 15 pF
-XCd1 vdd vss cap_cmim w=100u l=100u  $ 15 pF
-XCd2 vdd vss cap_cmim w=100u l=100u  $ 15 pF
-XCd3 vdd vss cap_cmim w=100u l=100u  $ 15 pF
-XCd4 vdd vss cap_cmim w=100u l=100u  $ 15 pF
-XCd5 vdd vss cap_cmim w=100u l=100u  $ 15 pF
-XCd6 vdd vss cap_cmim w=100u l=100u  $ 15 pF
-XCd7 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+* its 10 pF in the first 50 ps in simulation, so MIM is used. The 24 plates
+* of 100 um x 100 um take 0.24 mm2 beside the clamp.
+XCd0  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd1  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd2  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd3  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd4  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd5  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd6  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd7  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd8  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd9  vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd10 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd11 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd12 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd13 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd14 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd15 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd16 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd17 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd18 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd19 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd20 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd21 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd22 vdd vss cap_cmim w=100u l=100u  $ 15 pF
+XCd23 vdd vss cap_cmim w=100u l=100u  $ 15 pF
 .ends lavis_clamp
