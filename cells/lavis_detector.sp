@@ -60,36 +60,41 @@ XMp4 trig trig_b vdd vdd sg13_lv_pmos w=400u l=0.13u ng=40 $ 8 pF of clamp gate 
 * Edge trigger
 * ----------------------------------------------------------------------------
 
-* A zap lifts VDD by volts in 100 ps, far faster than the string can follow
-* through its 1 MOhm node. edge is coupled up with VDD and decays in about
-* 10 ns. The 100 ns power-up ramp to 1.32 V leaves edge near 0.13 V, and
-* the 1 V/us trigger ramp near 10 mV. A longer time constant, or a second
-* device pulling the first stage low, fired the clamp during power-up
-* while the pull-ups of the chain were still below threshold.
-XCy  vdd  edge cap_cmim w=16u l=16u                   $ 0.38 pF, 0.75 of edge against the XMq gates
-XRy  edge vss  vss rppd w=0.5u l=35u b=0              $ 18 kOhm, 10 ns with the node capacitance
-XMq  trig_b edge vss vss sg13_lv_nmos w=40u l=0.13u ng=8  $ ten times XMp3, fires at edge near 1 V
+* A zap lifts VDD faster than the string can follow through its 1 MOhm
+* node, so edge is coupled up with VDD and fires the chain through XMq.
+* edge reaches about 3 ns times the slope of VDD. A 100 ns power-up ramp
+* leaves it near 40 mV, while a zap behind 7.5 uH (about 1 V/ns) takes it
+* past the XMq threshold within 0.7 V of its rise. A 10 ns ramp still fires
+* it, because a larger time constant was needed to catch that zap at slow.
+XCy  vdd  edge cap_cmim w=26u l=26u                      $ 1.0 pF, 0.8 of edge against the XMq gates
+XRy  edge vss  vss rppd w=0.5u l=5.8u b=0                $ 3 kOhm, 3 ns with XCy
+XMq  trig_b edge vss vss sg13_lv_nmos w=60u l=0.13u ng=12   $ 200 um took trig above VDD/2 at 0.23 V of a slow ramp at fast
 
 * ----------------------------------------------------------------------------
 * Hold
 * ----------------------------------------------------------------------------
 
-* The string's sense node settles in about 40 ns, longer than the edge
-* pulse, and in that gap the clamp gate fell behind VDD. The edge pulse
-* therefore also empties hold_b, which refills through 1 MOhm and keeps the
-* first stage low for about 100 ns. hold_b sits on a capacitor to vdd, so it
-* follows any supply ramp and never fires on power-up. The capacitor must be
-* MIM, because a MOS gate near zero bias has too little capacitance to carry
-* hold_b up a 100 ns supply ramp.
-XCh  vdd    hold_b cap_cmim w=10u l=10u                  $ 150 fF, 150 ns with XRh2
-XRh2 vdd    hold_b vss rppd w=0.5u l=97u b=19            $ 1 MOhm
-XMe  hold_b edge   vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ empties XCh within the edge pulse
-XMhp hold   hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ skewed low with XMhn
-XMhn hold   hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* The tester's current decays with 150 ns, and a release within the first
+* microsecond lets the rest of the zap recharge the floating VDD past the
+* static trigger. Once the edge has fired the chain, hold is charged to
+* VDD and keeps trig_b and a low while it decays through XRh2, about 3 us
+* at every corner. hold sits on a capacitor to vss, so a supply ramp that
+* does not fire the chain leaves it at zero.
+* The charging pair conducts only with trig_b low and q low. q rises with
+* a as the string fires, so a static trigger never charges hold, and it
+* falls only once trig_b is high again, so the short overlap of b low and
+* trig_b low at a static release does not charge it either.
+XMup q      a      vdd    vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ blocks the charge within 2 ns of a static trigger
+XMun q      trig_b vss    vss sg13_lv_nmos w=0.15u l=4u ng=1     $ weak, q falls over about 100 ns
+XCq  q      vss    cap_cmim w=10u l=10u                          $ 150 fF, holds q low against the XMt gate on a zap
+XMe  hold_s trig_b vdd    vdd sg13_lv_pmos w=20u l=0.13u ng=4    $ charges XCh to VDD within a few ns
+XMt  hold   q      hold_s vdd sg13_lv_pmos w=40u l=0.3u ng=8    $ long, its leakage on a static trigger held hold at 0.5 V
+XCh  hold   vss    cap_cmim w=32u l=32u                          $ 1.5 pF, 1.5 us with XRh2
+XRh2 hold   vss    vss rppd w=0.5u l=97u b=19                    $ 1 MOhm
+XMk  trig_b hold   vss    vss sg13_lv_nmos w=4u l=0.13u ng=1     $ holds trig_b against XMp3 once edge has decayed
 
-* At fast and 85 C, XMe leaks enough to hold hold_b about 0.1 V under VDD.
-* The hold stage is skewed low and XMa kept narrow, so that their leakage
-* cannot pull a to half of VDD below 0.5 V of supply, where trig would pass
-* VDD/2 on a slow ramp.
-XMa  a      hold   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ beats XCa while VDD still rises
+* XMa ends the charge, since a low raises q. It is slow, so that hold
+* reaches VDD first. Its leakage at fast and 85 C, with hold near 40 mV
+* from XMe, must not pull a to VDD/2 on a slow ramp at low supply.
+XMa  a      hold   vss    vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 .ends lavis_detector

@@ -348,34 +348,37 @@ EQUAL_ROWS = [DETECTOR_STRING]
 DETECTOR_FIRST = [
     ("mos", "XMp2", "pmos", 1,    0.13, 1, "b",  "a",     "vdd", "vdd"),
     ("mos", "XMn2", "nmos", 0.5,  0.13, 1, "b",  "a",     "vss", "vss"),
-    ("mos", "XMa",  "nmos", 0.5,  0.13, 1, "a",  "hold",  "vss", "vss"),
+    ("mos", "XMa",  "nmos", 0.3,  0.5,  1, "a",  "hold",  "vss", "vss"),
     ("mos", "XMp1", "pmos", 0.2,  10,   1, "a",  "sense", "vdd", "vdd"),
 ]
 
 DETECTOR_PMOS = [
-    ("mos", "XMp3", "pmos", 4,    0.13, 1,  "trig_b", "b",      "vdd", "vdd"),
-    ("mos", "XMp4", "pmos", 400,  0.13, 40, "trig",   "trig_b", "vdd", "vdd"),
-    ("mos", "XMhp", "pmos", 0.3,  0.13, 1,  "hold",   "hold_b", "vdd", "vdd"),
+    ("mos", "XMp3", "pmos", 4,    0.13, 1,  "trig_b", "b",      "vdd",    "vdd"),
+    ("mos", "XMp4", "pmos", 400,  0.13, 40, "trig",   "trig_b", "vdd",    "vdd"),
+    ("mos", "XMup", "pmos", 1,    0.13, 1,  "q",      "a",      "vdd",    "vdd"),
+    ("mos", "XMe",  "pmos", 20,   0.13, 4,  "hold_s", "trig_b", "vdd",    "vdd"),
+    ("mos", "XMt",  "pmos", 40,   0.3,  8,  "hold",   "q",      "hold_s", "vdd"),
 ]
 
 DETECTOR_NMOS = [
     ("capacitor", "XCa", 4,  4,  "a",   "vdd"),
-    ("mos", "XMn1", "nmos", 0.5, 2,    1, "a",      "sense",  "vss", "vss"),
-    ("mos", "XMhn", "nmos", 1,   0.13, 1, "hold",   "hold_b", "vss", "vss"),
-    ("mos", "XMe",  "nmos", 4,   0.13, 1, "hold_b", "edge",   "vss", "vss"),
-    ("capacitor", "XCh", 10, 10, "vdd", "hold_b"),
-    ("mos", "XMh",  "nmos", 1,   0.13, 1, "tap",    "trig_b", "vss", "vss"),
-    ("mos", "XMn3", "nmos", 12,  0.13, 2, "trig_b", "b",      "vss", "vss"),
-    ("mos", "XMn4", "nmos", 1,   0.13, 1, "trig",   "trig_b", "vss", "vss"),
-    ("mos", "XMq",  "nmos", 40,  0.13, 8, "trig_b", "edge",   "vss", "vss"),
-    ("capacitor", "XCy", 16, 16, "vdd", "edge"),
+    ("mos", "XMn1", "nmos", 0.5,  2,    1,  "a",      "sense",  "vss", "vss"),
+    ("mos", "XMun", "nmos", 0.15, 4,    1,  "q",      "trig_b", "vss", "vss"),
+    ("capacitor", "XCq", 10, 10, "q",    "vss"),
+    ("capacitor", "XCh", 32, 32, "hold", "vss"),
+    ("mos", "XMh",  "nmos", 1,    0.13, 1,  "tap",    "trig_b", "vss", "vss"),
+    ("mos", "XMk",  "nmos", 4,    0.13, 1,  "trig_b", "hold",   "vss", "vss"),
+    ("mos", "XMn3", "nmos", 12,   0.13, 2,  "trig_b", "b",      "vss", "vss"),
+    ("mos", "XMn4", "nmos", 1,    0.13, 1,  "trig",   "trig_b", "vss", "vss"),
+    ("mos", "XMq",  "nmos", 60,   0.13, 12, "trig_b", "edge",   "vss", "vss"),
+    ("capacitor", "XCy", 26, 26, "vdd", "edge"),
 ]
 
 DETECTOR_RESISTORS = [
-    ("resistor", "XRs",  0.5, 97, 19, ("sense", "tap")),
-    ("resistor", "XRh",  0.5, 97, 1,  ("tap", "vss")),
-    ("resistor", "XRh2", 0.5, 97, 19, ("vdd", "hold_b")),
-    ("resistor", "XRy",  0.5, 35, 0,  ("edge", "vss")),
+    ("resistor", "XRs",  0.5, 97,  19, ("sense", "tap")),
+    ("resistor", "XRh",  0.5, 97,  1,  ("tap", "vss")),
+    ("resistor", "XRh2", 0.5, 97,  19, ("hold", "vss")),
+    ("resistor", "XRy",  0.5, 5.8, 0,  ("edge", "vss")),
 ]
 
 # ----------------------------------------------------------------------------
@@ -531,7 +534,7 @@ SWITCH_POWER = [
 # release by 0.1 V, so each lies beside a supply or a node that follows it.
 # Wire capacitance on both delays the release as well, so their devices sit
 # at the near ends of their rows, and the hold nets lie far from sense.
-DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "hold_b", "hold", "b", "trig_b", "trig"]
+DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "hold", "hold_s", "q", "b", "trig_b", "trig"]
 
 # Channel tracks from the bottom up. The wide devices lie below the channel
 # and the logic above it, so the nets of each sit on their own side. The
