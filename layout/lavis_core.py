@@ -109,6 +109,10 @@ class Block:
         for k in range(count):
             along = start + k * CONT_PITCH
             cx, cy = (x1 + along, (y1 + y2) / 2) if horizontal else ((x1 + x2) / 2, y1 + along)
+
+            # A centre on the half grid would round one edge of the contact
+            # up and the other down, and a 0.165 um contact reads as ContBar.
+            cx, cy = snap(cx), snap(cy)
             self.box(cell, CONT, cx - CONT_SIZE / 2, cy - CONT_SIZE / 2, cx + CONT_SIZE / 2, cy + CONT_SIZE / 2)
 
     def ring(self, cell, x1, y1, x2, y2, substrate):
