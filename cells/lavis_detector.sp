@@ -45,6 +45,13 @@ XCa  a vdd cap_cmim w=4u l=4u  $ 24 fF, ten times the node
 XMn2 b a vss vss sg13_lv_nmos w=0.5u l=0.13u  $ drives XMn3 and XMp3 only
 XMp2 b a vdd vdd sg13_lv_pmos w=1u l=0.13u
 
+* Below about 0.5 V of supply the chain is ratioed, and on a 1 V/us ramp
+* its nodes follow their capacitance more than their devices. Coupling
+* through the gates of XMn3 and XMp3 and their wiring carried b to a third
+* of VDD, so XMn3 pulled trig_b to half of VDD and trig passed VDD/2 near
+* 0.3 V at fast. A capacitor holds b at vss while the supply comes up.
+XCb  b vss cap_cmim w=8u l=8u  $ 0.1 pF, four times the coupling onto b
+
 XMn3 trig_b b vss vss sg13_lv_nmos w=12u l=0.13u ng=2  $ about 0.6 pF of output-stage gate in 0.1 ns
 XMp3 trig_b b vdd vdd sg13_lv_pmos w=4u l=0.13u        $ weak, so that XMq wins on an edge
 
@@ -66,8 +73,8 @@ XMp4 trig trig_b vdd vdd sg13_lv_pmos w=400u l=0.13u ng=40 $ 8 pF of clamp gate 
 * leaves it near 40 mV, while a zap behind 7.5 uH (about 1 V/ns) takes it
 * past the XMq threshold within 0.7 V of its rise. A 10 ns ramp still fires
 * it, because a larger time constant was needed to catch that zap at slow.
-XCy  vdd  edge cap_cmim w=26u l=26u                      $ 1.0 pF, 0.8 of edge against the XMq gates
-XRy  edge vss  vss rppd w=0.5u l=5.8u b=0                $ 3 kOhm, 3 ns with XCy
+XCy  vdd  edge cap_cmim w=37u l=37u                      $ 2 pF, 0.9 of edge against the XMq gates
+XRy  edge vss  vss rppd w=0.5u l=2.7u b=0                $ 1.5 kOhm, 3 ns with XCy
 XMq  trig_b edge vss vss sg13_lv_nmos w=60u l=0.13u ng=12   $ 200 um took trig above VDD/2 at 0.23 V of a slow ramp at fast
 
 * ----------------------------------------------------------------------------
@@ -91,10 +98,17 @@ XMe  hold_s trig_b vdd    vdd sg13_lv_pmos w=20u l=0.13u ng=4    $ charges XCh t
 XMt  hold   q      hold_s vdd sg13_lv_pmos w=40u l=0.3u ng=8    $ long, its leakage on a static trigger held hold at 0.5 V
 XCh  hold   vss    cap_cmim w=32u l=32u                          $ 1.5 pF, 1.5 us with XRh2
 XRh2 hold   vss    vss rppd w=0.5u l=97u b=19                    $ 1 MOhm
-XMk  trig_b hold   vss    vss sg13_lv_nmos w=4u l=0.13u ng=1     $ holds trig_b against XMp3 once edge has decayed
+XMk  trig_b hold   vss    vss sg13_lv_nmos w=12u l=0.13u ng=2    $ beats XMp3 with hold half charged, or the edge relaxes behind 7.5 uH
 
 * XMa ends the charge, since a low raises q. It is slow, so that hold
-* reaches VDD first. Its leakage at fast and 85 C, with hold near 40 mV
-* from XMe, must not pull a to VDD/2 on a slow ramp at low supply.
-XMa  a      hold   vss    vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+* reaches VDD first. On a static trigger XMt leaks with VDD up to 4 V
+* across it, and hold creeps to about 0.1 V at fast, where XMa alone cut
+* the release by 0.1 V. XMa is therefore driven through two inverters
+* whose first stage trips high, so that holding stays at vss until hold
+* has passed about half of VDD.
+XMhp hold_b  hold   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ strong, follows a supply ramp
+XMhn hold_b  hold   vss vss sg13_lv_nmos w=0.15u l=1u ng=1    $ weak, trips near VDD/2
+XMgp holding hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMgn holding hold_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMa  a       holding vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 .ends lavis_detector

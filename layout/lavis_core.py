@@ -352,7 +352,7 @@ EQUAL_ROWS = [DETECTOR_STRING]
 DETECTOR_FIRST = [
     ("mos", "XMp2", "pmos", 1,    0.13, 1, "b",  "a",     "vdd", "vdd"),
     ("mos", "XMn2", "nmos", 0.5,  0.13, 1, "b",  "a",     "vss", "vss"),
-    ("mos", "XMa",  "nmos", 0.3,  0.5,  1, "a",  "hold",  "vss", "vss"),
+    ("mos", "XMa",  "nmos", 0.3,  0.5,  1, "a",  "holding", "vss", "vss"),
     ("mos", "XMp1", "pmos", 0.2,  10,   1, "a",  "sense", "vdd", "vdd"),
 ]
 
@@ -362,27 +362,32 @@ DETECTOR_PMOS = [
     ("mos", "XMup", "pmos", 1,    0.13, 1,  "q",      "a",      "vdd",    "vdd"),
     ("mos", "XMe",  "pmos", 20,   0.13, 4,  "hold_s", "trig_b", "vdd",    "vdd"),
     ("mos", "XMt",  "pmos", 40,   0.3,  8,  "hold",   "q",      "hold_s", "vdd"),
+    ("mos", "XMhp", "pmos", 1,    0.13, 1,  "hold_b", "hold",   "vdd",    "vdd"),
+    ("mos", "XMgp", "pmos", 0.3,  0.13, 1,  "holding", "hold_b", "vdd",   "vdd"),
 ]
 
 DETECTOR_NMOS = [
     ("capacitor", "XCa", 4,  4,  "a",   "vdd"),
+    ("capacitor", "XCb", 8,  8,  "b",   "vss"),
     ("mos", "XMn1", "nmos", 0.5,  2,    1,  "a",      "sense",  "vss", "vss"),
     ("mos", "XMun", "nmos", 0.15, 4,    1,  "q",      "trig_b", "vss", "vss"),
     ("capacitor", "XCq", 10, 10, "q",    "vss"),
     ("capacitor", "XCh", 32, 32, "hold", "vss"),
     ("mos", "XMh",  "nmos", 1,    0.13, 1,  "tap",    "trig_b", "vss", "vss"),
-    ("mos", "XMk",  "nmos", 4,    0.13, 1,  "trig_b", "hold",   "vss", "vss"),
+    ("mos", "XMk",  "nmos", 12,   0.13, 2,  "trig_b", "hold",   "vss", "vss"),
+    ("mos", "XMhn", "nmos", 0.15, 1,    1,  "hold_b", "hold",   "vss", "vss"),
+    ("mos", "XMgn", "nmos", 1,    0.13, 1,  "holding", "hold_b", "vss", "vss"),
     ("mos", "XMn3", "nmos", 12,   0.13, 2,  "trig_b", "b",      "vss", "vss"),
     ("mos", "XMn4", "nmos", 1,    0.13, 1,  "trig",   "trig_b", "vss", "vss"),
     ("mos", "XMq",  "nmos", 60,   0.13, 12, "trig_b", "edge",   "vss", "vss"),
-    ("capacitor", "XCy", 26, 26, "vdd", "edge"),
+    ("capacitor", "XCy", 37, 37, "vdd", "edge"),
 ]
 
 DETECTOR_RESISTORS = [
     ("resistor", "XRs",  0.5, 97,  19, ("sense", "tap")),
     ("resistor", "XRh",  0.5, 97,  1,  ("tap", "vss")),
     ("resistor", "XRh2", 0.5, 97,  19, ("hold", "vss")),
-    ("resistor", "XRy",  0.5, 5.8, 0,  ("edge", "vss")),
+    ("resistor", "XRy",  0.5, 2.7, 0,  ("edge", "vss")),
 ]
 
 # ----------------------------------------------------------------------------
@@ -538,7 +543,8 @@ SWITCH_POWER = [
 # release by 0.1 V, so each lies beside a supply or a node that follows it.
 # Wire capacitance on both delays the release as well, so their devices sit
 # at the near ends of their rows, and the hold nets lie far from sense.
-DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "hold", "hold_s", "q", "b", "trig_b", "trig"]
+DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "hold", "hold_s", "hold_b", "holding", "q", "b",
+                   "trig_b", "trig"]
 
 # Channel tracks from the bottom up. The wide devices lie below the channel
 # and the logic above it, so the nets of each sit on their own side. The
