@@ -362,7 +362,7 @@ DETECTOR_PMOS = [
     ("mos", "XMup", "pmos", 1,    0.13, 1,  "q",      "a",      "vdd",    "vdd"),
     ("mos", "XMe",  "pmos", 20,   0.13, 4,  "hold_s", "trig_b", "vdd",    "vdd"),
     ("mos", "XMt",  "pmos", 40,   0.3,  8,  "hold",   "q",      "hold_s", "vdd"),
-    ("mos", "XMhp", "pmos", 1,    0.13, 1,  "hold_b", "hold",   "vdd",    "vdd"),
+    ("mos", "XMhp", "pmos", 0.15, 1,    1,  "hold_b", "hold",   "vdd",    "vdd"),
     ("mos", "XMgp", "pmos", 0.3,  0.13, 1,  "holding", "hold_b", "vdd",   "vdd"),
 ]
 
@@ -375,7 +375,7 @@ DETECTOR_NMOS = [
     ("capacitor", "XCh", 32, 32, "hold", "vss"),
     ("mos", "XMh",  "nmos", 1,    0.13, 1,  "tap",    "trig_b", "vss", "vss"),
     ("mos", "XMk",  "nmos", 12,   0.13, 2,  "trig_b", "hold",   "vss", "vss"),
-    ("mos", "XMhn", "nmos", 0.15, 1,    1,  "hold_b", "hold",   "vss", "vss"),
+    ("mos", "XMhn", "nmos", 1,    0.13, 1,  "hold_b", "hold",   "vss", "vss"),
     ("mos", "XMgn", "nmos", 1,    0.13, 1,  "holding", "hold_b", "vss", "vss"),
     ("mos", "XMn3", "nmos", 12,   0.13, 2,  "trig_b", "b",      "vss", "vss"),
     ("mos", "XMn4", "nmos", 1,    0.13, 1,  "trig",   "trig_b", "vss", "vss"),
