@@ -105,10 +105,9 @@ XMk  trig_b hold   vss    vss sg13_lv_nmos w=12u l=0.13u ng=2    $ beats XMp3 wi
 * across it, and hold creeps to 0.1 to 0.2 V at fast, where XMa alone cut
 * the release by 0.1 V. XMa is therefore driven through two inverters,
 * so that holding stays at vss with hold that low. The first stage must
-* trip below the hold level at which XMp3 overcomes XMk. A trip near VDD/2
-* let a rise while XMk still held trig_b at 0.2 V, q sagged, XMt topped
-* hold up again, and on a supply held at 1.32 V the clamp cycled at 0.4 A
-* without end.
+* trip below the hold level at which XMp3 overcomes XMk. Otherwise a rises
+* while XMk still holds trig_b part way down, q sags, XMt tops hold up
+* again, and on a held supply the clamp cycles without end.
 XMhp hold_b  hold   vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1    $ weak, trips near a third of VDD
 XMhn hold_b  hold   vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMgp holding hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
