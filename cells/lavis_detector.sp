@@ -84,9 +84,9 @@ XMq  trig_b edge vss vss sg13_lv_nmos w=60u l=0.13u ng=12   $ 200 um took trig a
 * The tester's current decays with 150 ns, and a release within the first
 * microsecond lets the rest of the zap recharge the floating VDD past the
 * static trigger. Once the edge has fired the chain, hold is charged to
-* VDD and keeps trig_b and a low while it decays through XRh2, about 3 us
-* at every corner. hold sits on a capacitor to vss, so a supply ramp that
-* does not fire the chain leaves it at zero.
+* VDD and keeps trig_b and a low while it decays through XRh2, about
+* 1.7 us on a supply held at 1.32 V at fast. hold sits on a capacitor to
+* vss, so a supply ramp that does not fire the chain leaves it at zero.
 * The charging pair conducts only with trig_b low and q low. q rises with
 * a as the string fires, so a static trigger never charges hold, and it
 * falls only once trig_b is high again, so the short overlap of b low and
