@@ -474,3 +474,83 @@ hold capacitor on ain (2 pF) was tried once and stopped the bench with
     temporary folder under a fixed name and deletes it once loaded, so
     concurrent layout runs raced on that file. Fix: each layout run gets a
     temporary folder of its own (TMPDIR).
+
+## 8 Isolation while powered
+
+Figures in this section come from `signoff sim` runs on the extracted core
+unless a note says schematic or scratch. A scratch run is a copy of a
+bench deck, kept outside the project, that runs one HBM case with plain
+ngspice.
+
+1. **Detector hold relaxed in the zap's tail.** The old hold refilled in
+   about 55 ns at slow, so the clamp released, VDD jumped, the edge trigger
+   fired again, and the cycle repeated until the last release left the
+   static string to catch VDD at 2.88 V. Fix: a hold capacitor to vss
+   (XCh, 1.5 pF), charged once the chain has fired and drained through
+   1 MOhm, which keeps the clamp on for about 3 us.
+2. **Edge-gated hold charge too weak.** With the hold charged through a
+   device gated by edge, even in a stack with trig, a 1 to 3 pF hold node
+   was never charged at slow behind 1 pH, and VDD reached 4 to 5 V
+   (schematic, scratch). Fix: the hold charges through a pMOS pair gated
+   by trig_b and by the qualifier q.
+3. **Qualifier coupled up on the zap edge.** q rose to 1.3 V through the
+   gate of XMt and stopped the charge. Fix: XCq, 150 fF to vss.
+4. **Static release glitch.** For about 1 ns at a static release b is low
+   while trig_b is still low, which would charge the hold. Fix: q falls
+   only through a weak nMOS gated by trig_b, and rises fast with a, so a
+   static trigger or release never charges the hold.
+5. **Release at fast.** XMt leaks with up to 4 V across it while a static
+   trigger holds, and the hold crept to 0.1 V, which cut the release at
+   fast to 1.37 to 1.40 V. Fix: XMt at L = 0.3 um and a skewed inverter
+   pair (hold_b, holding) between the hold and XMa, so that a creeping
+   hold no longer reaches XMa. Release at fast is 1.523 V, and 1.484 V in
+   the lowest of 20 mismatch samples.
+6. **Drawn detector triggered at 0.31 V of a ramp at fast.** Below about
+   0.5 V of a 1 V/us ramp the chain's nodes follow their capacitance more
+   than their devices. b rode at a third of VDD through its wiring to
+   trig_b, and at 0.3 V XMn3 and XMq sank 290 nA against 220 nA from XMp3,
+   so trig followed the supply. Pull-down width alone did not mend it
+   (XMq at 40 um gave 0.330 V, XMq removed 0.382 V). Fix: XCb, 8 x 8 um of
+   MIM from b to vss, which holds b low on a ramp. detector_trigger is
+   2.367, 2.660 and 1.956 V on the extracted detector.
+7. **Edge relaxed behind 7.5 uH at slow.** XMq pulled trig_b only to
+   about 1.2 V against XMp3, the hold took a small charge in each short
+   pulse, and VDD reached 2.93 V 17 ns after the zap. Fix: XMk, the hold's
+   pull-down on trig_b, at 12 um.
+8. **Clamp held on a held supply.** With the first hold inverter tripping
+   near VDD/2, XMa let a rise while XMk still held trig_b low, q sagged and
+   XMt topped the hold up again, so after a 1 ns power-up at fast the
+   clamp still drew 0.42 A 6 us later. Fix: the first hold inverter trips
+   near a third of VDD, and the clamp releases about 1.7 us after the ramp.
+9. **Contact bars in the grown detector.** Some tie contact centres fell
+   on the half grid, were drawn 0.160 x 0.165 um and read as contact bars
+   (CntB.a1, CntB.b2). Fix: the layout script snaps each contact's centre
+   before it draws the contact.
+10. **Edge of a 1 pH zap.** With 120 pF of decoupling VDD reached 2.85 to
+    2.99 V at the edge, and with 240 pF still 2.47 V at fast; a 7920 um
+    clamp with 240 pF gave 2.45 V (schematic, scratch). Fix: 360 pF of
+    MIM (24 plates, 0.24 mm2), and an edge coupling of 2 pF through
+    1.5 kOhm, which makes edge follow 0.9 of the zap's step. The edge
+    needs about 0.6 V of VDD rise before XMq turns on, and VDD peaks at
+    2.35 to 2.45 V over the corners.
+11. **Power-up against the zap.** An edge time constant of about 1 ns
+    kept a 10 ns power-up ramp at fast to 30 uA but let the 7.5 uH zap at
+    slow, whose VDD slope starts near zero, reach 3.43 V before the static
+    string fired. About 3 ns catches the zap and keeps ramps of 10 ns at tt
+    and slow and of 30 ns at fast under 10 uA, while 1 and 3 ns ramps fire
+    the clamp at every corner (scratch runs of the whole macro through
+    1 mOhm). No edge time constant was found that serves both, so the
+    datasheet states the fastest clean ramp.
+12. **Step control in ngspice.** `reset` puts back the deck's `.option`
+    values, so an option set before a reset is lost. The HBM decks set
+    their truncation-error tolerance after each reset.
+13. **Rows read as unfinished.** `signoff sim` exits non-zero when a row
+    is missed, so `make crossings` reported benches that had finished as
+    unfinished. The crossing, convergence and ramp targets now judge a run
+    by whether it printed its figures.
+14. **Bench targets on a fresh clone.** The bench targets depended on the
+    sequencer netlist only, while the benches simulate the extracted core,
+    so `make` stopped for want of build/lvs/lavis_detector.sp. Fix: every
+    bench target draws the core and writes its LVS netlists first, and
+    tests/test_make_targets.py checks the order with `make -n` on a fresh
+    copy.
