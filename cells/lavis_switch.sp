@@ -97,18 +97,14 @@ XMfnn2  fn_t sn   vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 
 * The off level is the well, so a pad above vdd still turns the pMOS off.
-* Drivers are sized for the 2.5 pF of gate and coupling capacitor.
 XMpoff  gp   on_p well well  sg13_hv_pmos w=8u   l=0.45u ng=2   $ turn-off in 5 ns once a stress lifts vdd
 XMpslow gp   on_p vss  vss   sg13_hv_nmos w=0.6u l=2u   ng=1    $ ramp current, 4 to 9 uA over the corners
-XMpfin  gp   fp   vss  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ holds gp against pad edges through XCpg
+XMpfin  gp   fp   vss  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ holds gp against the pad edges that the gate overlap couples in
 
-* Pad edge
-* A zap lifts the pad by volts in about 10 ps, while ain follows through
-* an Ron C of about 50 ps and no driver can move 1 pF of gate in time.
-* XCpg carries gp up with the pad edge, and XMpx then holds gp at the pad
-* as long as the pad is a threshold above vdd.
-XCpg    pad  gp   cap_cmim w=32u l=32u                          $ 1.5 pF, twice the gate's coupling to ain
-XMpx    gp   vdd  pad  well  sg13_hv_pmos w=80u  l=0.45u ng=16  $ wide, the thick oxide's threshold is high
+* Stress pull-up, gp to the pad once the sense below fires. Its gate gx sits
+* at vdd in operation and falls to vss under stress, so the thick device
+* sees the whole pad as overdrive instead of the pad's excess over vdd.
+XMpx    gp   gx   pad  well  sg13_hv_pmos w=60u  l=0.45u ng=12  $ 1 V of gp in about 0.1 ns behind a 7.5 uH zap
 
 * gp low sense
 XMspp   sp   gp   vdd  vdd   sg13_hv_pmos w=0.3u l=1u   ng=1    $ weak, pulls the trip point down
@@ -131,6 +127,34 @@ XMokp1  ok_t fn_b vdd  vdd   sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMokp2  sw_ok fp_b ok_t vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMokn1  sw_ok fn_b vss vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMokn2  sw_ok fp_b vss vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* ----------------------------------------------------------------------------
+* Pad over vdd sense
+* ----------------------------------------------------------------------------
+
+* A thin pMOS with its gate on vdd trips a threshold above vdd, where a
+* thick one needs nearly twice that. Its source and well ps follow the pad
+* through XRps, and XMpc holds ps near -0.9 V under a negative zap, so that
+* the oxide sees at most about 2.2 V there. hs is clamped near 1.5 V
+* because it drives thin gates. The stages below are on vdd and act
+* independently of trig and ov.
+XRps    pad  ps   vss  rppd w=1u l=2u b=0                        $ about 600 ohm, fast enough for a 10 ps edge
+XMpc    ps   vss  vss  vss   sg13_hv_nmos w=20u  l=0.45u ng=4   $ takes the negative-zap current through XRps
+XMhs    hs   vdd  ps   ps    sg13_lv_pmos w=6u   l=0.2u  ng=1   $ L = 0.2 um keeps its leakage into hs near 6 nA at fast
+XMhn    hs   vdd  vss  vss   sg13_hv_nmos w=0.3u l=4u   ng=1    $ weak, holds hs at vss in operation
+XMhc    hs   hs   vss  vss   sg13_hv_nmos w=2u   l=0.45u ng=1   $ clamp, light load on hs
+
+* ovf_b = not hs, ovf = not ovf_b, gx = not ovf
+XMfbp   ovf_b hs  vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1   $ weak, trips with hs near 0.5 V
+XMfbn   ovf_b hs  vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1
+XMfop   ovf  ovf_b vdd vdd   sg13_lv_pmos w=3u   l=0.13u ng=1   $ drives the gx stage, XMfpf and XMnf
+XMfon   ovf  ovf_b vss vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMgxp   gx   ovf  vdd  vdd   sg13_lv_pmos w=1u   l=0.13u ng=1   $ holds XMpx off in operation
+XMgxn   gx   ovf  vss  vss   sg13_lv_nmos w=8u   l=0.13u ng=2   $ pulls the 0.15 pF of XMpx's gate down in 50 ps
+
+* Release of the finishing stages
+XMfpf   fp   ovf  vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1   $ releases XMpfin, beats XMfpip
+XMnf    gn   ovf  nlow vss   sg13_lv_nmos w=4u   l=0.13u ng=1   $ gn off in about 50 ps
 
 * ----------------------------------------------------------------------------
 * Stress shunt

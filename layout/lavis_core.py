@@ -458,7 +458,8 @@ SWITCH_WELL = [
     ("mos", "XMxp",    "pmosHV", 40,   0.45, 8,  "nx",    "vdd",   "pad",   "well"),
     ("mos", "XMxa",    "pmosHV", 2,    0.45, 1,  "nx",    "vdd",   "ain",   "well"),
     ("mos", "XMpoff",  "pmosHV", 8,    0.45, 2,  "gp",    "on_p",  "well",  "well"),
-    ("mos", "XMpx",    "pmosHV", 80,   0.45, 16, "gp",    "vdd",   "pad",   "well"),
+    ("mos", "XMpx",    "pmosHV", 60,   0.45, 12, "gp",    "gx",    "pad",   "well"),
+    ("mos", "XMhs",    "pmos",   6,    0.2,  1,  "hs",    "vdd",   "ps",    "ps"),
 ]
 
 # The drivers' logic is one row, placed first and ordered along its signal
@@ -498,6 +499,16 @@ SWITCH_LOGIC = [
     ("mos", "XMnslow", "pmos",   0.15, 11,   1,  "gn",    "off",   "vdd",   "vdd"),
     ("mos", "XMnoff",  "nmos",   2,    0.13, 1,  "gn",    "off",   "nlow",  "vss"),
     ("mos", "XMnh",    "nmos",   4,    0.13, 1,  "gn",    "vss",   "nlow",  "vss"),
+    ("mos", "XMnf",    "nmos",   4,    0.13, 1,  "gn",    "ovf",   "nlow",  "vss"),
+    ("mos", "XMgxn",   "nmos",   8,    0.13, 2,  "gx",    "ovf",   "vss",   "vss"),
+    ("mos", "XMgxp",   "pmos",   1,    0.13, 1,  "gx",    "ovf",   "vdd",   "vdd"),
+    ("mos", "XMfon",   "nmos",   0.5,  0.13, 1,  "ovf",   "ovf_b", "vss",   "vss"),
+    ("mos", "XMfop",   "pmos",   3,    0.13, 1,  "ovf",   "ovf_b", "vdd",   "vdd"),
+    ("mos", "XMfbn",   "nmos",   1,    0.13, 1,  "ovf_b", "hs",    "vss",   "vss"),
+    ("mos", "XMfbp",   "pmos",   0.3,  0.13, 1,  "ovf_b", "hs",    "vdd",   "vdd"),
+    ("mos", "XMhc",    "nmosHV", 2,    0.45, 1,  "hs",    "hs",    "vss",   "vss"),
+    ("mos", "XMhn",    "nmosHV", 0.3,  4,    1,  "hs",    "vdd",   "vss",   "vss"),
+    ("mos", "XMfpf",   "nmos",   1,    0.13, 1,  "fp",    "ovf",   "vss",   "vss"),
     ("mos", "XMgu",    "pmos",   0.5,  0.5,  1,  "lg",    "vss",   "vdd",   "vdd"),
     ("mos", "XMxn",    "nmos",   0.15, 6,    1,  "nx",    "vdd",   "vss",   "vss"),
     ("mos", "XMfpin",  "nmos",   0.15, 0.13, 1,  "fp",    "fp_b",  "vss",   "vss"),
@@ -510,12 +521,11 @@ SWITCH_LOGIC = [
     ("mos", "XMspp",   "pmosHV", 0.3,  1,    1,  "sp",    "gp",    "vdd",   "vdd"),
 ]
 
-# The wide devices and both capacitors lie below the channel, the gp
-# drivers and XCpg ahead of the pass devices, so that gp and ain stay short.
+# The wide devices and the capacitor lie below the channel, the gp drivers
+# ahead of the pass devices, so that gp and ain stay short.
 SWITCH_POWER = [
     ("mos", "XMpfin",  "nmosHV", 8,    0.45, 2,  "gp",    "fp",    "vss",   "vss"),
     ("mos", "XMpslow", "nmosHV", 0.6,  2,    1,  "gp",    "on_p",  "vss",   "vss"),
-    ("capacitor", "XCpg", 32, 32, "pad", "gp"),
     ("mos", "XMn",     "nmos",   100,  0.13, 20, "ain",   "gn",    "pad",   "vss", True),
     ("mos", "XMnx",    "nmosHV", 20,   0.45, 4,  "gn",    "nx",    "nlow",  "vss"),
     ("mos", "XMsh",    "nmosHV", 10,   0.45, 2,  "ain",   "trig",  "vss",   "vss"),
@@ -524,6 +534,8 @@ SWITCH_POWER = [
     ("mos", "XMlv",    "nmos",   20,   0.13, 4,  "nlow",  "lg",    "vss",   "vss"),
     ("mos", "XMlp",    "nmosHV", 10,   0.45, 2,  "nlow",  "vss",   "pad",   "vss"),
     ("mos", "XMgd",    "nmosHV", 8,    0.45, 2,  "lg",    "vss",   "pad",   "vss"),
+    ("resistor", "XRps", 1, 2, 0, ("pad", "ps")),
+    ("mos", "XMpc",    "nmosHV", 20,   0.45, 4,  "ps",    "vss",   "vss",   "vss"),
 ]
 
 # Channel tracks from the bottom up. sense carries 1 MOhm and a has a pull-up
@@ -536,8 +548,8 @@ DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "hold_
 # Channel tracks from the bottom up. The wide devices lie below the channel
 # and the logic above it, so the nets of each sit on their own side. The
 # weak sense nodes sp and sn_b come last, so that their verticals are short.
-SWITCH_TRACKS = ["ain", "vss", "pad", "gn", "nlow", "lg", "gp", "well", "trig", "nx", "vdd",
-                 "on_p", "fp", "off", "on", "en_sw", "sw_ok", "en_b", "on_t", "ov_b", "ov", "q_t",
+SWITCH_TRACKS = ["ain", "vss", "pad", "ps", "gn", "nlow", "lg", "gp", "gx", "well", "trig", "nx", "vdd",
+                 "hs", "ovf_b", "ovf", "on_p", "fp", "off", "on", "en_sw", "sw_ok", "en_b", "on_t", "ov_b", "ov", "q_t",
                  "ok_t", "fn_b", "fn_t", "sn", "fp_b", "fp_t", "sn_b", "sp"]
 
 BLOCKS = {
