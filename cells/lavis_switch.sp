@@ -140,14 +140,14 @@ XMokn2  sw_ok fp_b vss vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 * independently of trig and ov.
 XRps    pad  ps   vss  rppd w=1u l=2u b=0                        $ about 600 ohm, fast enough for a 10 ps edge
 XMpc    ps   vss  vss  vss   sg13_hv_nmos w=20u  l=0.45u ng=4   $ takes the negative-zap current through XRps
-XMhs    hs   vdd  ps   ps    sg13_lv_pmos w=6u   l=0.2u  ng=1   $ L = 0.2 um keeps its leakage into hs near 6 nA at fast
+XMhs    hs   vdd  ps   ps    sg13_lv_pmos w=8u   l=0.2u  ng=2   $ L = 0.2 um keeps its leakage into hs near 8 nA at fast
 XMhn    hs   vdd  vss  vss   sg13_hv_nmos w=0.3u l=4u   ng=1    $ weak, holds hs at vss in operation
-XMhc    hs   hs   vss  vss   sg13_hv_nmos w=2u   l=0.45u ng=1   $ clamp, light load on hs
+XMhc    hs   hs   vss  vss   sg13_hv_nmos w=10u  l=0.45u ng=2   $ holds hs under 2.2 V with the sense fully on
 
 * ovf_b = not hs, ovf = not ovf_b, gx = not ovf
 XMfbp   ovf_b hs  vdd  vdd   sg13_lv_pmos w=0.3u l=0.13u ng=1   $ weak, trips with hs near 0.5 V
-XMfbn   ovf_b hs  vss  vss   sg13_lv_nmos w=1u   l=0.13u ng=1
-XMfop   ovf  ovf_b vdd vdd   sg13_lv_pmos w=3u   l=0.13u ng=1   $ drives the gx stage, XMfpf and XMnf
+XMfbn   ovf_b hs  vss  vss   sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMfop   ovf  ovf_b vdd vdd   sg13_lv_pmos w=6u   l=0.13u ng=1   $ drives the gx stage, XMfpf and XMnf
 XMfon   ovf  ovf_b vss vss   sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMgxp   gx   ovf  vdd  vdd   sg13_lv_pmos w=1u   l=0.13u ng=1   $ holds XMpx off in operation
 XMgxn   gx   ovf  vss  vss   sg13_lv_nmos w=8u   l=0.13u ng=2   $ pulls the 0.15 pF of XMpx's gate down in 50 ps

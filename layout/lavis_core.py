@@ -459,7 +459,6 @@ SWITCH_WELL = [
     ("mos", "XMxa",    "pmosHV", 2,    0.45, 1,  "nx",    "vdd",   "ain",   "well"),
     ("mos", "XMpoff",  "pmosHV", 8,    0.45, 2,  "gp",    "on_p",  "well",  "well"),
     ("mos", "XMpx",    "pmosHV", 60,   0.45, 12, "gp",    "gx",    "pad",   "well"),
-    ("mos", "XMhs",    "pmos",   6,    0.2,  1,  "hs",    "vdd",   "ps",    "ps"),
 ]
 
 # The drivers' logic is one row, placed first and ordered along its signal
@@ -503,11 +502,12 @@ SWITCH_LOGIC = [
     ("mos", "XMgxn",   "nmos",   8,    0.13, 2,  "gx",    "ovf",   "vss",   "vss"),
     ("mos", "XMgxp",   "pmos",   1,    0.13, 1,  "gx",    "ovf",   "vdd",   "vdd"),
     ("mos", "XMfon",   "nmos",   0.5,  0.13, 1,  "ovf",   "ovf_b", "vss",   "vss"),
-    ("mos", "XMfop",   "pmos",   3,    0.13, 1,  "ovf",   "ovf_b", "vdd",   "vdd"),
-    ("mos", "XMfbn",   "nmos",   1,    0.13, 1,  "ovf_b", "hs",    "vss",   "vss"),
+    ("mos", "XMfop",   "pmos",   6,    0.13, 1,  "ovf",   "ovf_b", "vdd",   "vdd"),
+    ("mos", "XMfbn",   "nmos",   1.5,  0.13, 1,  "ovf_b", "hs",    "vss",   "vss"),
     ("mos", "XMfbp",   "pmos",   0.3,  0.13, 1,  "ovf_b", "hs",    "vdd",   "vdd"),
-    ("mos", "XMhc",    "nmosHV", 2,    0.45, 1,  "hs",    "hs",    "vss",   "vss"),
+    ("mos", "XMhc",    "nmosHV", 10,   0.45, 2,  "hs",    "hs",    "vss",   "vss"),
     ("mos", "XMhn",    "nmosHV", 0.3,  4,    1,  "hs",    "vdd",   "vss",   "vss"),
+    ("mos", "XMhs",    "pmos",   8,    0.2,  2,  "hs",    "vdd",   "ps",    "ps"),
     ("mos", "XMfpf",   "nmos",   1,    0.13, 1,  "fp",    "ovf",   "vss",   "vss"),
     ("mos", "XMgu",    "pmos",   0.5,  0.5,  1,  "lg",    "vss",   "vdd",   "vdd"),
     ("mos", "XMxn",    "nmos",   0.15, 6,    1,  "nx",    "vdd",   "vss",   "vss"),
@@ -548,9 +548,9 @@ DETECTOR_TRACKS = ["a", "vdd", "vss", "sense", "tap", "n1", "n2", "edge", "hold_
 # Channel tracks from the bottom up. The wide devices lie below the channel
 # and the logic above it, so the nets of each sit on their own side. The
 # weak sense nodes sp and sn_b come last, so that their verticals are short.
-SWITCH_TRACKS = ["ain", "vss", "pad", "ps", "gn", "nlow", "lg", "gp", "gx", "well", "trig", "nx", "vdd",
-                 "hs", "ovf_b", "ovf", "on_p", "fp", "off", "on", "en_sw", "sw_ok", "en_b", "on_t", "ov_b", "ov", "q_t",
-                 "ok_t", "fn_b", "fn_t", "sn", "fp_b", "fp_t", "sn_b", "sp"]
+SWITCH_TRACKS = ["ain", "vss", "pad", "ps", "gn", "nlow", "lg", "gp", "well", "trig", "nx", "vdd",
+                 "on_p", "fp", "off", "on", "en_sw", "sw_ok", "en_b", "on_t", "ov_b", "ov", "q_t",
+                 "ok_t", "fn_b", "fn_t", "sn", "fp_b", "fp_t", "sn_b", "sp", "gx", "ovf", "ovf_b", "hs"]
 
 BLOCKS = {
     "lavis_detector": (["vdd", "vss", "trig", "trig_b", "n1", "n2"],
