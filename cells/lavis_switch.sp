@@ -97,7 +97,7 @@ XMfnn2  fn_t sn   vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 
 * The off level is the well, so a pad above vdd still turns the pMOS off.
-XMpoff  gp   on_p well well  sg13_hv_pmos w=8u   l=0.45u ng=2   $ turn-off in 5 ns once a stress lifts vdd
+XMpoff  gp   on_p well well  sg13_hv_pmos w=24u  l=0.45u ng=6   $ holds gp at the well when a CDAC kick lifts ain in power-down
 XMpslow gp   on_p vss  vss   sg13_hv_nmos w=0.6u l=2u   ng=1    $ ramp current, 4 to 9 uA over the corners
 XMpfin  gp   fp   vss  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ holds gp against the pad edges that the gate overlap couples in
 

@@ -457,7 +457,7 @@ SWITCH_WELL = [
     ("mos", "XMwa",    "pmosHV", 4,    0.45, 1,  "well",  "vdd",   "ain",   "well"),
     ("mos", "XMxp",    "pmosHV", 40,   0.45, 8,  "nx",    "vdd",   "pad",   "well"),
     ("mos", "XMxa",    "pmosHV", 2,    0.45, 1,  "nx",    "vdd",   "ain",   "well"),
-    ("mos", "XMpoff",  "pmosHV", 8,    0.45, 2,  "gp",    "on_p",  "well",  "well"),
+    ("mos", "XMpoff",  "pmosHV", 24,   0.45, 6,  "gp",    "on_p",  "well",  "well"),
     ("mos", "XMpx",    "pmosHV", 60,   0.45, 12, "gp",    "gx",    "pad",   "well"),
 ]
 
