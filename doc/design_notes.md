@@ -144,6 +144,50 @@ can open, so ain follows it through the switch for about 60 ps. A larger
 hold capacitor on ain (2 pF) was tried once and stopped the bench with
 'timestep too small' during the wake-up, so its figure is not known.
 
+Attempts 1 to 3 ran with the pad left where a failed operating point put
+it. Since then the pad sits at VDD before a powered zap, the switch's
+pad-facing devices are thick oxide and the core runs extracted, and the
+awake 1 pH case read 4.26 to 4.70 V over the corners in the CI run of
+29c2741, with the 7.5 uH case at 2.5 to 3.1 V. Attempts 4 to 6 each
+changed the switch's stress path. The figures are the ain peaks of the
+awake and mid-wake cases behind each network.
+
+| Attempt | Commit | Change | Netlist | 7.5 uH, awake / mid-wake | 1 pH, awake / mid-wake |
+|---|---|---|---|---|---|
+| 4 | 9876f0c | Thin pad-over-vdd sense (XMhs) that pulls XMpx's gate to vss, releases XMpfin and takes gn off, independent of trig and ov; XCpg removed | extracted, old detector | tt 2.304 / 2.303, slow 2.238 / 2.195, fast 2.372 / 2.370 V | tt 4.429 / 4.430, slow 4.235 / 4.072, fast 4.587 / 4.589 V |
+| 5 | not kept | Attempt 4 with an edge shunt: 1.5 pF of MIM from the pad to a node kick, about 60 ohm of rppd from kick to vss, and a 200 um thick nMOS from ain to vss on kick | schematic, tt only | 2.21 / 2.21 V | 4.00 / 4.00 V |
+| 6 | not kept | As 5 with 3 pF, about 26 ohm and 300 um | schematic, tt only | 2.22 / 2.22 V | 3.87 / 3.87 V |
+
+Attempts 5 and 6 ran in scratch copies of the hbm deck at tt only, and
+were not run at slow or fast. Neither was kept: each added 1.5 to 3 pF on
+the pad and the junction of a 200 to 300 um shunt on ain for 0.4 to
+0.55 V of gain, and kick reached only 1.56 and 1.59 V, because the shunt's
+own gate, with its Miller capacitance, takes most of the coupled charge.
+The figures of attempt 4 with the final detector are in the README.
+
+Turning the pMOS off before ain passes 2.5 V behind 1 pH is out of reach
+for this switch, for the following reasons, worked from the drawn sizes.
+The pad passes vdd + 0.3 V 4 ps after the step and ain passes 2.5 V at
+18 ps (attempt 4, extracted, tt). To stop the pMOS in time its gate must
+rise by about 1 V with respect to the pad within about 15 ps. The gate
+holds about 1 pF (2.5 pF with XCpg), so that is 1 pC, or about 67 mA for
+15 ps (170 mA with XCpg). A thin pMOS gives 0.76 mA/um at 1.5 V of drive
+and 1.5 V across it, and a thick one 29 uA/um (DC, tt), so the pull-up
+would need about 90 um of thin pMOS with its source on the pad, already
+conducting when the step arrives. Such a device leaks 4.3 nA/um at fast
+and 85 C (1.0 nA/um at L = 0.2 um), 90 to 390 nA into the pad against the
+input_leakage row's 100 nA, of which 80 nA are already used, and its own
+gate of about 0.2 pF would need 40 mA within 5 ps. The zap's 1.33 A flows
+into the pad diodes and the clamp, and the switch carries only
+(pad - ain)/Ron of it, so no stress current is at hand to move the gate.
+A shunt that divides ain against the switch's Ron (30 to 50 ohm under
+stress) must hold about that resistance for 150 ps, which takes 200 to
+300 um of thick nMOS, and attempts 5 and 6 show that a capacitor from the
+pad cannot turn such a shunt on hard enough. The drawn chain now reaches
+its end in about 140 ps: hs passes 1 V at 48 ps, ovf rises at 79 ps, gx
+is low at 137 ps and ain peaks at 162 ps. The cases behind the
+standard's 7.5 uH, whose edge takes nanoseconds, are met.
+
 ## 5 Second round
 
 1. **Bench pad level.** The HBM benches had no DC path on the pad, so the
@@ -554,3 +598,33 @@ ngspice.
     bench target draws the core and writes its LVS netlists first, and
     tests/test_make_targets.py checks the order with `make -n` on a fresh
     copy.
+15. **Pad-over-vdd sense from the well.** A thin pMOS sense with its
+    source on the well did not move: XMwv (40 um, gate nx) pins the well
+    to vdd until nx rises, and 0.5 ns into the 7.5 uH zap the pad was
+    0.63 V above vdd and the well 0.04 V (schematic, scratch). Fix: the
+    sense's source and well (ps) follow the pad through about 600 ohm of
+    rppd, and a thick nMOS diode (XMpc) holds ps near -0.9 V under a
+    negative zap, so the sense's oxide sees at most about 2.2 V there.
+16. **Sense gated from lg.** With the sense's gate on lg (vdd, or a
+    negative pad) its own gate capacitance lifted lg, and behind 1 pH lg
+    lagged vdd, which left 2.8 V across the thin oxide. Fix: gate on vdd.
+17. **Thin diode stack on hs.** Two thin diodes in series as the clamp of
+    hs left a middle node held only by leakage, and runs stopped with
+    'timestep too small' at vdd after clock edges. Fix: one thick diode
+    (XMhc). The same stop came with some other sizings at 504 to 646 ns
+    and moved with small size changes (scratch runs), so the HBM benches
+    may be sensitive to it.
+18. **Wiring on hs.** 48 fF of extracted wiring on hs raised the awake
+    7.5 uH peak at tt from 2.18 to 2.50 V. Fix: the sense devices sit
+    together in the logic row and their tracks at the top of the channel
+    (23 fF).
+19. **hs clamp too small.** With the sense at 8 um a 2 um thick diode let
+    hs reach 3.2 V. Fix: 10 um, which holds hs at 1.53 V.
+20. **gp above the well without XCpg.** With XCpg gone, a CDAC kick in
+    power-down lifted gp 0.21 V above the well at fast. Fix: XMpoff at
+    24 um (0.137 V on the extracted switch).
+21. **Where the 7.5 uH peak stops.** The sense moves once the pad is 0.55
+    to 0.6 V above vdd, and the chain takes about 0.5 ns more: at tt the
+    pad passes vdd + 0.3 V at 338 ps, ovf rises at 772 ps, gx is low at
+    843 ps, gp is within 0.4 V of the pad at 947 ps and ain peaks at
+    954 ps (extracted switch, old detector).
