@@ -201,8 +201,38 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-13
      - Fast corner, 85 C, slow VDD ramp: leakage of the edge-hold stage pulled node a down and trig rose with the ramp (detector_trigger 0.307 V on the schematic).
      - serious
-     - The hold stage is skewed (XMhp 0.3 um, XMhn 1 um) and XMa is 0.5 um. detector_trigger is 2.350, 2.645 and 1.938 V on the extracted detector.
+     - The hold stage was skewed and XMa narrowed, which gave 2.350, 2.645 and 1.938 V on the extracted detector. The hold was rebuilt for FR-16, and the same fault came back at 0.31 V through the wiring between b and trig_b. b now has 8 x 8 um of MIM to vss, which holds it low on a ramp, and detector_trigger is 2.367, 2.660 and 1.956 V on the extracted detector (design notes, section 8, note 6).
      - lavis_detector configuration (row detector_trigger)
+   * - FR-14
+     - Awake, tt, 7.5 uH: the pad passed vdd + 0.3 V at 0.34 ns, but XMpfin held gp towards vss until trig and ov turned on_p off at 1.54 ns, and the thick XMpx saw only 1.0 to 1.2 V of pad above vdd. ain peaked at 3.14 V.
+     - serious
+     - A thin pMOS sense (XMhs, 8 um at L = 0.2 um) with its gate on vdd and its source on a node that follows the pad through 600 ohm drives three inverters on vdd, independent of trig and ov. They pull XMpx's gate to vss, so the thick pull-up sees the whole pad as drive, release XMpfin (XMfpf) and take gn to nlow (XMnf). XCpg is removed and the pd turn-off path is unchanged. The 7.5 uH cases give 2.20 to 2.37 V on the extracted switch with the old detector (design notes, section 4, attempt 4).
+     - hbm bench, project row hbm_node_peak_inductor; hbm_idle bench, project row hbm_idle_node_peak_inductor
+   * - FR-15
+     - Awake, tt, 1 pH: ain passed 2.5 V 20 ps after the step and peaked at 4.57 V, long before the switch could open.
+     - serious
+     - Not closed. The gate charge, the current and the device widths that a turn-off within 15 ps needs are worked out in the design notes (section 4), against the input leakage they would add. Attempts 4 to 6 changed the switch (a thin pad sense; two sizes of a shunt coupled to the pad's edge) and left 3.87 to 4.59 V. The row stays pending with its best figure.
+     - hbm bench, project row hbm_node_peak_step and row hbm_node_peak (pending)
+   * - FR-16
+     - Slow: the detector released while the zap still delivered tens of mA, and the floating VDD charged past the static trigger to 3.39 V (awake) and 3.40 V (idle).
+     - serious
+     - Once the edge trigger has fired the chain, a 1.5 pF hold capacitor charged to VDD keeps trig_b low for about 3 us while it drains through 1 MOhm. A static trigger or release cannot charge it, so the trigger and release rows are unchanged in kind. The decoupling is 360 pF of MIM, so the edge of a 1 pH zap peaks at 2.35 to 2.45 V. The thin-oxide rows stay open at 2.46 to 2.87 V, because the worst thin devices sit across the full VDD peak or a node that lags it (design notes, section 8).
+     - project rows hbm_vdd_peak, hbm_idle_vdd_peak (met), hbm_oxide, hbm_idle_oxide (pending)
+   * - RV-1
+     - Fast, a 10 ns VDD ramp through 1 mOhm drew 0.42 A through the clamp for about 210 ns, unseen by the start-up bench.
+     - serious
+     - The start-up bench prints the whole-run peaks of trig and the clamp current for both ramps, and `make ramps` sweeps ramps of 1 to 100 ns. An edge time constant of 1 ns kept the 10 ns ramp clean but let the 7.5 uH zap at slow reach 3.43 V, so the edge stays at about 3 ns and the datasheet states the fastest clean ramp (design notes, section 8, note 11).
+     - startup bench (clamp_peak_short_ramp_ua, clamp_peak_long_ramp_ua); `make ramps`
+   * - RV-4
+     - Slow, power-down and unpowered: hbm_idle_node_peak read 2.154 V with trtol=1 and 2.390 V with trtol=2.
+     - moderate
+     - `make convergence` reruns the positive HBM benches with trtol=0.5 and a 1 ns step limit, and the worse of the two figures is the one signed off. Its figures are in the design notes (section 8).
+     - `make convergence`, outside CI
+   * - NC-1
+     - `make` on a fresh clone stopped after 2 s for want of build/lvs/lavis_detector.sp, because the bench targets depended on the sequencer netlist only.
+     - serious
+     - Every bench target draws the core and writes its LVS netlists first.
+     - tests/test_make_targets.py (`make -n` on a fresh copy must reach the layout and LVS-netlist rules); `make` on a fresh clone
 
 2 Checked and found sound
 =========================
