@@ -63,6 +63,11 @@ Rsource source pad 1k
 * Analysis
 * ----------------------------------------------------------------------------
 
+* At fast the transient stopped with 'timestep too small' at the pad as the
+* sampler opened after the first kick. A stricter truncation-error
+* tolerance keeps the steps short over that edge, as in the clocked benches.
+.option trtol=1
+
 .control
 set num_threads=1
 save v(pad) v(ain) v(vdd) v(well) v(sw_ok)

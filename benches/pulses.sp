@@ -74,6 +74,16 @@ Vinj   inj_in 0 pwl(0 0
 + {tend3-150n} 0 {tend3-149n} {inj_high} {tend3} {inj_high} {tend3+1n} 0)
 Xinj   inj inj_in vbench 0 sg13g2_buf_1
 
+* Once trig_b falls with the string quiet, as on a zap's edge, the detector
+* charges its hold and keeps trig high for microseconds. A second bench nMOS
+* therefore keeps the hold empty from the start of each pulse to 20 ns after
+* its end, so that trig pulses for the length of the bench's pulse.
+Vhold  hold_in 0 pwl(0 0
++ {tend1-20n} 0 {tend1-19n} {inj_high} {tend1+20n} {inj_high} {tend1+21n} 0
++ {tend2-60n} 0 {tend2-59n} {inj_high} {tend2+20n} {inj_high} {tend2+21n} 0
++ {tend3-150n} 0 {tend3-149n} {inj_high} {tend3+20n} {inj_high} {tend3+21n} 0)
+Xhold  hold_off hold_in vbench 0 sg13g2_buf_1
+
 * The CDAC stays cleared, so its top plate has a DC path.
 Vlow    tie_low    0 0
 Xsample sample     tie_low vbench 0 sg13g2_buf_1
@@ -98,6 +108,7 @@ Rsrc   src pad 1k
 X1     pad ain vdd 0 pd clk rst_n ready lavis
 Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
 XMinj  x1.xanalog.trig_b inj 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+XMhold x1.xanalog.xdetector.hold hold_off 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 .else
 * ----------------------------------------------------------------------------

@@ -50,7 +50,7 @@ XMp2 b a vdd vdd sg13_lv_pmos w=1u l=0.13u
 * through the gates of XMn3 and XMp3 and their wiring carried b to a third
 * of VDD, so XMn3 pulled trig_b to half of VDD and trig passed VDD/2 near
 * 0.3 V at fast. A capacitor holds b at vss while the supply comes up.
-XCb  b vss cap_cmim w=8u l=8u  $ 0.1 pF, four times the coupling onto b
+XCb  b vss cap_cmim w=12u l=12u  $ 0.22 pF, nine times the coupling onto b, for mismatch at fast
 
 XMn3 trig_b b vss vss sg13_lv_nmos w=12u l=0.13u ng=2  $ about 0.6 pF of output-stage gate in 0.1 ns
 XMp3 trig_b b vdd vdd sg13_lv_pmos w=4u l=0.13u        $ weak, so that XMq wins on an edge

@@ -97,14 +97,20 @@ XMfnn2  fn_t sn   vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 * ----------------------------------------------------------------------------
 
 * The off level is the well, so a pad above vdd still turns the pMOS off.
-XMpoff  gp   on_p well well  sg13_hv_pmos w=24u  l=0.45u ng=6   $ holds gp at the well when a CDAC kick lifts ain in power-down
+XMpoff  gp   on_p well well  sg13_hv_pmos w=8u   l=0.45u ng=2   $ turn-off in 5 ns, slow enough for the 1 kOhm source to absorb the kick
 XMpslow gp   on_p vss  vss   sg13_hv_nmos w=0.6u l=2u   ng=1    $ ramp current, 4 to 9 uA over the corners
-XMpfin  gp   fp   vss  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ holds gp against the pad edges that the gate overlap couples in
+XMpfin  gp   fp   vss  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ holds gp against pad edges through XCpg
 
 * Stress pull-up, gp to the pad once the sense below fires. Its gate gx sits
 * at vdd in operation and falls to vss under stress, so the thick device
 * sees the whole pad as overdrive instead of the pad's excess over vdd.
 XMpx    gp   gx   pad  well  sg13_hv_pmos w=60u  l=0.45u ng=12  $ 1 V of gp in about 0.1 ns behind a 7.5 uH zap
+
+* In power-down gp sits at the well, a threshold below a pad that a 10 ps
+* zap lifts by 3 V before the sense above can act, and the open pMOS
+* would pass that edge to ain. XCpg carries gp up with the pad edge until
+* XMpx takes over.
+XCpg    pad  gp   cap_cmim w=32u l=32u                          $ 1.5 pF, twice the gate's coupling to ain
 
 * gp low sense
 XMspp   sp   gp   vdd  vdd   sg13_hv_pmos w=0.3u l=1u   ng=1    $ weak, pulls the trip point down

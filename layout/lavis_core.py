@@ -368,7 +368,7 @@ DETECTOR_PMOS = [
 
 DETECTOR_NMOS = [
     ("capacitor", "XCa", 4,  4,  "a",   "vdd"),
-    ("capacitor", "XCb", 8,  8,  "b",   "vss"),
+    ("capacitor", "XCb", 12, 12, "b",   "vss"),
     ("mos", "XMn1", "nmos", 0.5,  2,    1,  "a",      "sense",  "vss", "vss"),
     ("mos", "XMun", "nmos", 0.15, 4,    1,  "q",      "trig_b", "vss", "vss"),
     ("capacitor", "XCq", 10, 10, "q",    "vss"),
@@ -469,7 +469,7 @@ SWITCH_WELL = [
     ("mos", "XMwa",    "pmosHV", 4,    0.45, 1,  "well",  "vdd",   "ain",   "well"),
     ("mos", "XMxp",    "pmosHV", 40,   0.45, 8,  "nx",    "vdd",   "pad",   "well"),
     ("mos", "XMxa",    "pmosHV", 2,    0.45, 1,  "nx",    "vdd",   "ain",   "well"),
-    ("mos", "XMpoff",  "pmosHV", 24,   0.45, 6,  "gp",    "on_p",  "well",  "well"),
+    ("mos", "XMpoff",  "pmosHV", 8,    0.45, 2,  "gp",    "on_p",  "well",  "well"),
     ("mos", "XMpx",    "pmosHV", 60,   0.45, 12, "gp",    "gx",    "pad",   "well"),
 ]
 
@@ -538,6 +538,7 @@ SWITCH_LOGIC = [
 SWITCH_POWER = [
     ("mos", "XMpfin",  "nmosHV", 8,    0.45, 2,  "gp",    "fp",    "vss",   "vss"),
     ("mos", "XMpslow", "nmosHV", 0.6,  2,    1,  "gp",    "on_p",  "vss",   "vss"),
+    ("capacitor", "XCpg", 32, 32, "pad", "gp"),
     ("mos", "XMn",     "nmos",   100,  0.13, 20, "ain",   "gn",    "pad",   "vss", True),
     ("mos", "XMnx",    "nmosHV", 20,   0.45, 4,  "gn",    "nx",    "nlow",  "vss"),
     ("mos", "XMsh",    "nmosHV", 10,   0.45, 2,  "ain",   "trig",  "vss",   "vss"),
