@@ -22,6 +22,12 @@ Vbench vbench 0 {vdd}
 Xmacro     pad ain vdd 0 pd en trig sw_ok well 0 0 ready seq_clk seq_pd vseq lavis_analog
 Xconverter ain top vdd 0 sample clear_low clear_high lavis_converter
 
+* The detector's hold and its pull-down on trig_b form a latch, whose
+* operating point with VDD already at its level can sit half way, holding
+* trig high for the first 150 ns at slow. The hold starts empty, as after
+* a clean power-up.
+.ic v(xmacro.xdetector.hold)=0
+
 * ----------------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------------

@@ -86,6 +86,11 @@ Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
 * each sampling instant, where the sample control falls through half supply.
 * The converter's charge injection after that instant is its own and is left
 * out.
+* At tt the transient stopped with 'timestep too small' at the bench clock
+* buffer during the last conversion, as the clocked benches did before
+* they took a stricter truncation-error tolerance.
+.option trtol=1
+
 .control
 save v(src) v(top) v(pad) v(ain) v(x1.well) v(ready) v(sample) v(vbench)
 * A step limit of 1 ns: against 0.2 ns the worst error moved by less than

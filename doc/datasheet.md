@@ -39,9 +39,9 @@ The blocks are listed below.
 | Block | Content |
 |---|---|
 | lavis_pad_diodes | Gate-off sg13_hv nMOS (pad to vss) and pMOS (pad to vdd), 400 units of 10 um each |
-| lavis_clamp | sg13_hv nMOS rail clamp, 5400 um at L = 0.45 um in fifteen instances, and 120 pF of MIM decoupling |
-| lavis_detector | Three diode-connected sg13_lv pMOS into an rppd resistor, a skewed inverter pair with hysteresis, and an edge trigger with a hold of 100 to 200 ns |
-| lavis_switch | sg13_lv nMOS (100 um) and pMOS (400 um) in parallel, the well selector, slow-on and fast-off gate drivers, sw_ok and the trig-driven shunt from ain to vss |
+| lavis_clamp | sg13_hv nMOS rail clamp, 5400 um at L = 0.45 um in fifteen instances, and 360 pF of MIM decoupling |
+| lavis_detector | Three diode-connected sg13_lv pMOS into an rppd resistor, a skewed inverter pair with hysteresis, an edge trigger of about 3 ns, and a hold that keeps the clamp on for 1.5 to 3 us once the edge has fired it |
+| lavis_switch | sg13_lv nMOS (100 um) and pMOS (400 um) in parallel, the well selector, slow-on and fast-off gate drivers, a thin-oxide pad-over-vdd sense that turns both devices off under stress without waiting for the detector, sw_ok and the shunts from ain to vss |
 | lavis_gating | en_sw = en and not trig and not pd, and a thick-oxide header that cuts the sequencer's rail vseq in power-down |
 | lavis_sequencer | Wake-up sequencer in SystemVerilog, mapped to the kit's standard cells |
 
@@ -158,8 +158,8 @@ The mode follows from the supply, pd and the detector, as listed below.
 | Reset, power-down | rst_n low or pd high | open at once, sequencer cleared and its rail cut | off | leakage |
 | Waking | pd falls | gates ramp on, finish at the rails, ready after sw_ok | off | gate charging |
 | Active | ready high | closed, sequencer clock stopped | off | leakage |
-| Powered stress | VDD in range, pad stressed | trig opens it and clears the sequencer, a new wake-up follows | on above the trigger | stress current in pad diodes and clamp |
-| Unpowered stress | VDD floating, pad stressed | open from the start, held open by trig | on above the trigger | as above |
+| Powered stress | VDD in range, pad stressed | the pad-over-vdd sense opens it, trig holds it open and clears the sequencer, a new wake-up follows | on above the trigger, held 1.5 to 3 us after a fast edge | stress current in pad diodes and clamp |
+| Unpowered stress | VDD floating, pad stressed | open from the start, held open by trig | as above | as above |
 
 The sequencer has three states. rst_n low, pd high or trig high clear it
 to OFF at once. The clear is released through a two-flop synchroniser. In
