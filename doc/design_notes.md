@@ -628,3 +628,37 @@ ngspice.
     pad passes vdd + 0.3 V at 338 ps, ovf rises at 772 ps, gx is low at
     843 ps, gp is within 0.4 V of the pad at 947 ps and ain peaks at
     954 ps (extracted switch, old detector).
+22. **Power-down behind 1 pH without XCpg.** With XCpg removed, the
+    whole macro's CI run of 03968a1 gave 3.05 V on ain in the power-down
+    1 pH case at fast, against 1.24 V with the old switch: gp sits at the
+    well, a threshold below a pad that rises 3 V in 10 ps, so the open
+    pMOS conducted until the pad sense took over. Fix: XCpg back beside the
+    sense, and XMpoff back at 8 um, since at 24 um it raised
+    kickback_forward at fast to 0.221 V. The power-down case then read
+    1.44 V at fast and kickback_forward 0.132 V (`signoff sim`, fast).
+23. **Mismatch at fast triggered on the ramp.** In the same CI run one
+    of 20 mismatch samples at fast gave a trigger of 0.479 V: with XCb at
+    8 um, b still coupled up on the 1 V/us ramp in that sample, and the
+    hold then kept the clamp on. Fix: XCb at 12 um (0.22 pF); the 20
+    samples at fast gave 1.934 to 1.991 V, release at least 1.481 V.
+24. **Trig pulses held by the detector.** The pulses bench makes its trig
+    pulses by pulling trig_b low with a bench nMOS. With the string quiet
+    that is what a zap's edge does, so the new hold kept trig high for
+    microseconds and the bench found no end of its pulses. Fix: a second
+    bench nMOS keeps the hold empty from the start of each pulse to 20 ns
+    after it, so trig pulses for the bench's length (592 and 839 ns to
+    ready at tt and slow).
+25. **Hold latch at the operating point.** The hold and XMk form a latch.
+    In the benches that start with VDD at its level (ron, settle, kickback
+    and the model's Ron table), the operating point at slow sat half way,
+    with trig_b at 0.57 V and trig high, and trig released only after
+    about 150 ns, so sw_ok rose after the benches' windows and all four
+    stopped in the CI run of 5164604. Fix: those benches start the hold at
+    0 V with .ic, as after a clean power-up. The benches that ramp VDD from
+    0 V need none.
+26. **Step control.** In the CI run of 5164604 the whole-circuit bench at
+    tt stopped with 'timestep too small' at the bench clock buffer 5.56 us
+    in, and the kickback bench at fast at the pad 0.9 us in. Both decks
+    now set trtol=1, as the clocked benches do; the whole-circuit bench
+    then took about 7 minutes a corner on one core and gave 0.019, 0.030
+    and 0.292 LSB.
