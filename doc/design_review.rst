@@ -206,7 +206,7 @@ pending list of the sign-off configuration with its figure and reason.
    * - FR-14
      - Awake, tt, 7.5 uH: the pad passed vdd + 0.3 V at 0.34 ns, but XMpfin held gp towards vss until trig and ov turned on_p off at 1.54 ns, and the thick XMpx saw only 1.0 to 1.2 V of pad above vdd. ain peaked at 3.14 V.
      - serious
-     - A thin pMOS sense (XMhs, 8 um at L = 0.2 um) with its gate on vdd and its source on a node that follows the pad through 600 ohm drives three inverters on vdd, independent of trig and ov. They pull XMpx's gate to vss, so the thick pull-up sees the whole pad as drive, release XMpfin (XMfpf) and take gn to nlow (XMnf). XCpg is removed and the pd turn-off path is unchanged. The 7.5 uH cases give 2.20 to 2.37 V on the extracted switch with the old detector (design notes, section 4, attempt 4).
+     - A thin pMOS sense (XMhs, 8 um at L = 0.2 um) with its gate on vdd and its source on a node that follows the pad through 600 ohm drives three inverters on vdd, independent of trig and ov. They pull XMpx's gate to vss, so the thick pull-up sees the whole pad as drive, release XMpfin (XMfpf) and take gn to nlow (XMnf). XCpg stays, so that a 10 ps zap in power-down finds gp carried up with the pad, and the pd turn-off path is unchanged. The 7.5 uH cases gave 2.20 to 2.37 V on the extracted switch with the old detector (design notes, section 4, attempt 4, which had XCpg removed); the figures of the final circuit are in the README.
      - hbm bench, project row hbm_node_peak_inductor; hbm_idle bench, project row hbm_idle_node_peak_inductor
    * - FR-15
      - Awake, tt, 1 pH: ain passed 2.5 V 20 ps after the step and peaked at 4.57 V, long before the switch could open.

@@ -163,7 +163,8 @@ were not run at slow or fast. Neither was kept: each added 1.5 to 3 pF on
 the pad and the junction of a 200 to 300 um shunt on ain for 0.4 to
 0.55 V of gain, and kick reached only 1.56 and 1.59 V, because the shunt's
 own gate, with its Miller capacitance, takes most of the coupled charge.
-The figures of attempt 4 with the final detector are in the README.
+The final switch is attempt 4 with XCpg kept beside the sense (section 8,
+note 22), and its figures with the final detector are in the README.
 
 Turning the pMOS off before ain passes 2.5 V behind 1 pH is out of reach
 for this switch, for the following reasons, worked from the drawn sizes.
