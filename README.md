@@ -58,7 +58,7 @@ bench of signoff/lavis.toml, and the pad diodes, the clamp and the kit's
 standard cells as netlists, the first two with their stated resistances.
 signoff marks every row "on the schematic" for that reason; each run's
 cells.spice holds the three core blocks as "extracted by Magic". The
-figures below come from the CI run of commit 29c2741 on a clean clone
+figures below come from the CI run of commit 539f219 on a clean clone
 (`bash .ci/run` with an empty HOME), read from build/signoff/lavis/spec/
 values.csv of its `signoff run signoff/lavis.toml`, unless the row names
 another run. The model rows come from the real-number model, with its
@@ -71,42 +71,43 @@ fast (ff, 1.32 V, 85 C).
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | ron, at VDD = 1.08 V | at most 1000 ohm | 57.0 | 509 | 22.2 | met |
-| ron_mismatch, 20 samples a corner | at most 1000 ohm | 57.6 | 519 | 22.3 | met |
-| settle | at most 0.5 LSB (0.3 aimed at) | 0.134 | 0.263 | 0.178 | met |
-| kickback_forward | at most 0.3 V (0.2 aimed at) | 0.096 | 0.074 | 0.133 | met |
-| input_leakage (project) | at most 100 nA | 6.07 | 0.88 | 79.9 | met, 20 percent margin at fast |
-| trigger, release | 1.5 to 3.0 V, at least 1.45 V | 2.36, 2.05 | 2.67, 2.41 | 1.94, 1.57 | met |
-| trigger_mismatch, release_mismatch (worst sample) | as above | 2.38, 2.03 | 2.69, 2.40 | 1.92, 1.54 | met |
-| clamp_dc, clamp_ramp at 1.32 V, 85 C | at most 10 uA | 0.008, 0.50 | 0.002, 0.11 | 0.039, 3.45 | met |
-| wake_time | at most 1000 ns | 626 | 879 | 563 | met |
+| ron_mismatch, 20 samples a corner | at most 1000 ohm | 58.4 | 534 | 22.5 | met |
+| settle | at most 0.5 LSB (0.3 aimed at) | 0.139 | 0.272 | 0.187 | met |
+| kickback_forward | at most 0.3 V (0.2 aimed at) | 0.095 | 0.074 | 0.132 | met |
+| input_leakage (project) | at most 100 nA | 6.15 | 0.88 | 79.9 | met, 20 percent margin at fast |
+| trigger, release | 1.5 to 3.0 V, at least 1.45 V | 2.38, 2.02 | 2.69, 2.39 | 1.96, 1.52 | met |
+| trigger_mismatch, release_mismatch (worst sample) | as above | 2.40, 1.99 | 2.70, 2.36 | 1.93, 1.48 | met |
+| clamp_dc, clamp_ramp at 1.32 V, 85 C | at most 10 uA | 0.008, 0.24 | 0.002, 0.06 | 0.039, 1.17 | met |
+| wake_time | at most 1000 ns | 626 | 879 | 625 | met |
 | wake_ron | at most 1000 ohm | 29.8 | 502 | 11.7 | met |
-| pulse_wake_time, pulse_wake_ron (project) | 1000 ns, 1000 ohm | 626, 29.8 | 841, 502 | 670, 11.7 | met |
-| startup_ready (project) | at most 1000 ns | 564 | 817 | 563 | met; trig, well and clamp current settle at every corner |
-| model_ron, model at mid-rail against an independent transistor run | at most 10 percent | 0.78 | 3.26 | 0.65 | met (the row judges tt; slow and fast are printed) |
-| model_ron_max, model_settle (project, model) | 1000 ohm, 0.5 LSB | 56.7, 0.121 | 493, 0.237 | 22.1, 0.111 | met |
-| model_trigger, model_wake_time (project, model, worst of 64 clock phases) | 1.5 to 3.0 V, 1000 ns | 2.36, 623 | 2.67, 901 | 1.94, 615 | met |
+| pulse_wake_time, pulse_wake_ron (project) | 1000 ns, 1000 ohm | 689, 29.8 | 903, 502 | 732, 11.7 | met |
+| startup_ready (project) | at most 1000 ns | 564 | 817 | 625 | met; trig, well and clamp current settle at every corner |
+| model_ron, model at mid-rail against an independent transistor run | at most 10 percent | 0.78 | | | met (the row judges tt) |
+| model_ron_max, model_settle (project, model) | 1000 ohm, 0.5 LSB | 56.7, 0.127 | 494, 0.246 | 22.2, 0.119 | met |
+| model_trigger, model_wake_time (project, model, worst of 64 clock phases) | 1.5 to 3.0 V, 1000 ns | 2.38, 623 | 2.69, 901 | 1.96, 678 | met |
 | logic_bench, logic_reset (sequencer testbench and reset test) | 0 failures, 0 unknowns | 0, 0 | | | met |
-| logic_setup_slack, logic_hold_slack, logic_route (routed sequencer, worst of its slow and fast corners) | at least 0 ns, 0 violations | 4.30 ns, 0.137 ns, 0 | | | met |
-| idd_active, idd_powerdown | 2 uA, 200 nA | 0.064 uA, 58.1 nA | | | met |
-| function | at most 0.5 LSB | 0.020 | 0.028 | 0.292 | met |
-| hbm_idle_node_peak (project) | at most 2.5 V | 2.03 | 2.15 | 1.37 | met, see below |
-| hbm_node_peak, awake and mid-wake | at most 2.5 V | 4.58 | 4.26 | 4.70 | not met, pending |
-| hbm_vdd_peak, hbm_idle_vdd_peak (project) | at most 3.3 V | 2.90, 2.91 | 3.39, 3.40 | 2.96, 2.97 | not met at slow, pending |
-| hbm_oxide, hbm_idle_oxide (project) | at most 2.5 V | 3.17, 3.07 | 3.40, 3.40 | 3.26, 3.14 | not met, pending |
-| hbm_neg_oxide, hbm_neg_idle_oxide (project) | at most 2.5 V | 2.03, 2.07 | 2.00, 2.01 | 2.07, 2.18 | met |
-| hbm_negative_node_min, hbm_neg_idle_node_min (stretch) | at least -0.5 V | -0.97, -0.89 | -1.01, -0.87 | -0.93, -0.86 | not met |
-| idd_powerdown_hot (stretch) | at most 50 nA | 320 nA at 85 C | | | not met |
+| logic_setup_slack, logic_hold_slack, logic_route (routed sequencer, worst of its slow and fast corners) | at least 0 ns, 0 violations | 4.31 ns, 0.137 ns, 0 | | | met |
+| idd_active, idd_powerdown | 2 uA, 200 nA | 0.068 uA, 61.2 nA | | | met |
+| function | at most 0.5 LSB | 0.019 | 0.030 | 0.292 | met |
+| hbm_node_peak_inductor (project), awake and mid-wake behind 7.5 uH | at most 2.5 V | 2.23 | 2.14 | 2.31 | met |
+| hbm_node_peak_step (project), awake and mid-wake behind 1 pH | at most 2.5 V | 3.72 | 3.53 | 3.92 | not met, pending |
+| hbm_node_peak, awake and mid-wake, worst of both | at most 2.5 V | 3.72 | 3.53 | 3.92 | not met, pending |
+| hbm_idle_node_peak, 7.5 uH and 1 pH (project) | at most 2.5 V | 0.37, 0.60 | 0.32, 0.50 | 1.03, 1.25 | met |
+| hbm_vdd_peak, hbm_idle_vdd_peak (project) | at most 3.3 V | 2.40, 2.40 | 2.35, 2.35 | 2.44, 2.45 | met |
+| hbm_oxide, hbm_idle_oxide (project) | at most 2.5 V | 2.79, 2.51 | 2.70, 2.46 | 2.87, 2.57 | not met, pending |
+| hbm_neg_oxide, hbm_neg_idle_oxide (project) | at most 2.5 V | 2.09, 2.09 | 2.02, 2.02 | 2.17, 2.17 | met |
+| hbm_negative_node_min, hbm_neg_idle_node_min (stretch), with their 7.5 uH and 1 pH rows | at least -0.5 V | -0.98, -0.89 | -1.02, -0.88 | -0.93, -0.86 | not met |
+| idd_powerdown_hot (stretch) | at most 50 nA | 359 nA at 85 C | | | not met |
 
 Against the schematic targets of the plan's section 4, kept as margins,
-these rows hold with less: settle (0.26 LSB at slow against 0.1),
-kickback_forward (0.133 V at fast against 0.1), trigger at slow (2.67 V,
-2.69 V in the worst mismatch sample, against 2.6), clamp_ramp at fast
-(3.45 uA against 1), wake_time at slow (879 ns against 800, and 901 ns
-at the model's worst clock phase) and hbm_idle_node_peak (2.15 V against
-1.2). input_leakage keeps 20 percent of its limit at fast. In the same CI
-run the block configurations gave 504.5 ohm for the drawn switch alone
-at worst (signoff/lavis_switch.toml), 2.645 V for the drawn
-detector's trigger at worst and 0.77 ns for the gating's stop delay.
+these rows hold with less: settle (0.27 LSB at slow against 0.1),
+kickback_forward (0.132 V at fast against 0.1), trigger at slow (2.69 V,
+2.70 V in the worst mismatch sample, against 2.6), clamp_ramp at fast
+(1.17 uA against 1), wake_time at slow (879 ns against 800, and 901 ns at
+the model's worst clock phase) and the protected node behind 7.5 uH
+(2.31 V at fast against 1.2). input_leakage keeps 20 percent of its limit
+at fast, and release_mismatch 31 mV at fast. In the same CI run the three
+block configurations ended SIGNOFF PASS.
 
 The wake bench releases pd 2 ns after a clk edge. The gating releases the
 sequencer's clear 22 to 59 ns later, once the header has brought up its
@@ -114,9 +115,7 @@ rail, so that phase is the worst at tt only. The model bench sweeps 64
 phases with the same corner's block runs, and model_wake_time holds the
 worst of them (901 ns at slow) to the same 1000 ns. The ron bench reads
 dV/dI with a 100 ohm source, since the source does not enter Ron across the
-switch. With the application's 1 kOhm, as up to commit 4f227b5, the pad was
-still settling when each point was read and Ron read 9 to 12 percent low
-(446 against 509 ohm at slow, design notes, section 7).
+switch.
 
 Compact models have no oxide breakdown, snapback or thermal failure, so
 these benches show that the converter's gate is isolated from the pad, not
@@ -124,37 +123,34 @@ a kV rating. The resistance of the discharge paths is estimated by hand and
 stated in the pad diode and clamp netlists, because extraction gives
 capacitance only.
 
-The awake HBM cases fail because the switch's pad-facing sense is thick
-oxide and reacts too late to the 10 ps edge, while the pad starts at VDD.
-The edge of the zap leaves VDD under 3.0 V, but at slow the tail of the zap
-charges the floating VDD again after the detector has released, past the
-detector's static trigger, so the VDD-peak rows and the thin-oxide rows
-stay pending. The tail depends on the step control: with a looser
-truncation-error tolerance (2 instead of 1, `signoff sim`, design note
-24) the VDD peak at slow read 3.34 V and the power-down cases'
-protected-node peak at slow 2.39 V instead of 2.15 V, so the positive HBM
-benches keep the stricter tolerance, and hbm_idle_node_peak holds with less
-margin than the table shows. idd_powerdown_hot is a stretch row; the
-detector draws 288 nA of it.
+Under a zap into a powered macro a thin-oxide sense in the switch sees the
+pad pass vdd and turns both pass devices off without waiting for the
+detector. Behind the standard's 7.5 uH, whose edge takes nanoseconds, that
+holds ain to 2.14 to 2.31 V. Behind 1 pH the pad rises by 3 V in 10 ps and
+ain follows it through the closed switch for the 140 ps that the sense
+chain takes, so hbm_node_peak and hbm_node_peak_step stay pending after
+six recorded attempts, with the analysis in the design notes (section 4).
+Once the edge trigger has fired, the detector holds the clamp on for 1.5
+to 3 us, until the zap is over, and 360 pF of decoupling keeps the floating
+VDD at 2.35 to 2.45 V through the whole zap. The thin-oxide rows still read
+2.46 to 2.87 V: the worst devices are thin pMOS on vdd whose gate or drain
+sits at vss, in the gating's ready and clock outputs and the detector's
+XMp3, so they see the whole VDD peak, and in the mid-wake 1 pH case more.
+
+`make convergence` reran the positive HBM benches at slow with a
+truncation-error tolerance of 0.5 and a 1 ns step limit; its figures are in
+the design notes (section 8), and the sign-off figure is the worse of the
+two. `make ramps` powers the macro up on ramps of 1 to 100 ns. The start-up
+bench also prints the clamp's peak over each whole run: at fast the 10 us
+ramp drew 350 uA and the 10 ns ramp 70 uA, as trig followed VDD to 0.43 V
+below the chain's threshold, which no row judges yet and which stands in
+`signoff/pending` as an open item (datasheet, section 5).
 
 The crossings (`make crossings`, outside CI) ran on commit 1c67310 with
-the extracted core: slow process at 1.32 V and -40 C (slow_high), fast
-process at 1.08 V and 85 C (fast_low), and each with resistors and
-capacitors at the opposite extreme (slow_rc_fast, fast_rc_slow). ron (451
-ohm worst, slow_rc_fast, with the ron bench's former 1 kOhm source), settle (0.312 LSB worst, fast_rc_slow, above the
-0.3 aimed at), kickback_forward (0.138 V), trigger (1.86 to 2.75 V) and
-clamp (3.45 uA) were met. release missed at fast_rc_slow (1.42 V against
-1.45 V). Less hysteresis, and a wider first-stage pull-up, raised the
-release there but took the power-down HBM peak at slow past 2.5 V (design
-notes, section 7), so the miss stands in `signoff/pending`. The supply
-rows, which the specification sets at typical, 1.2 V and 27 C only, are
-not judged at the crossings. Their figures are recorded here: 2.27 uA
-active and 1923 nA in power-down at fast_rc_slow, and 1432 nA in
-power-down at fast_low. wake stopped with 'timestep too small' at
-slow_high and slow_rc_fast at the default truncation-error tolerance it had
-in that commit; with trtol=1, which it has since, `signoff sim
-crossings/lavis.toml wake` ran at all four crossings (816 ns and 502 ohm
-worst, slow_rc_fast).
+the earlier detector and switch, and their figures are kept in the
+datasheet with that run's name. The detector's release at fast_rc_slow was
+rerun on the new detector with `signoff sim crossings/lavis.toml trigger`
+(design notes, section 8) and stays in `signoff/pending`.
 
 ## 3 Use
 
@@ -207,41 +203,30 @@ that failed stands in the pending list, `signoff/pending`.
 
 ## 5 Status
 
-The last `signoff run` does not sign Lavis off. The CI run of 29c2741
+The last `signoff run` does not sign Lavis off. The CI run of 539f219
 (`bash .ci/run` on a clean clone with shared/ beside it and an empty HOME)
-took 1390 s (23 minutes) on 8 cores and exited 0. It ended SIGNOFF OPEN on
+took 1616 s (27 minutes) on 8 cores and exited 0. It ended SIGNOFF OPEN on
 signoff/lavis.toml: every row that failed stands in `signoff/pending`
-(hbm_node_peak, hbm_vdd_peak, hbm_idle_vdd_peak, hbm_oxide and
-hbm_idle_oxide). Its spec check took 1239 s, and its four planted faults
-were caught in 136 s: the switch's well strapped to the pad
-(kickback_forward), the switch's pMOS left at one 1 um finger (ron, and the
-model's own model_ron_max) and the READY flop without its asynchronous
-clear (logic_reset). signoff/lavis_detector.toml, signoff/lavis_gating.toml
-and signoff/lavis_switch.toml each ended SIGNOFF PASS beside it, with clean
+(hbm_node_peak, hbm_node_peak_step, hbm_oxide and hbm_idle_oxide). Its
+spec check took 1453 s, and its four planted faults were caught in 150 s:
+the switch's well strapped to the pad (kickback_forward), the switch's
+pMOS left at one 1 um finger (ron, and the model's own model_ron_max) and
+the READY flop without its asynchronous clear (logic_reset).
+signoff/lavis_detector.toml, signoff/lavis_gating.toml and
+signoff/lavis_switch.toml each ended SIGNOFF PASS beside it, with clean
 DRC and matching LVS and, for the detector and the switch, their planted
-layout faults caught. The project's tests (`make check`, 180 cases) passed,
+layout faults caught. The project's tests (`make check`, 204 cases) passed,
 and `make plots` drew the curves from the run's folders.
 
-The run time depends on the machine. The CI run of ddb0329, whose benches
-differ from 29c2741 only in the model bench running twice at tt and fast,
-took 1939 s: the same trigger bench ran 27 percent slower on the idle
-machine then than 2 hours earlier, and the benches took 229 CPU-minutes
-against 159 in the run of 29c2741 (pulses 29, hbm 23, ron 20, hbm_neg 16,
-trigger 15, system 11, startup 9, hbm_idle 8, wake 7, supply 6, leakage 5,
-hbm_neg_idle 4, model 3, the rest 5). The two extra model runs account
-for about 6 of the 70 CPU-minutes between them, and the slower machine for
-the rest. The CI run of b0fad6c, identical
-in its benches to 29c2741, took 1492 s, and failed because two planted
-faults redrew the core at once (design notes, section 7, note 15). The CI
-runs of e01db7d and 233d675, again with the same benches and figures, took
-1570 s and 1840 s. In the second the benches took 215 CPU-minutes, so it
-ran over the 30 minutes aimed at, and the same trigger bench on the idle
-machine took 21.8 s against 17.6 s in the morning. The
-plan's budget of 6000 CPU-seconds for a whole run is not kept: the
-extracted macro has 667 transistors, half of them in the sequencer, and
-the clocked benches spend most of their time in their wake-ups, while the
-sequencer is clocked (design note 24).
+The run time depends on the machine and its load. The CI runs of 29c2741,
+ddb0329, e01db7d and 233d675, with the earlier circuits, took 1390 to
+1939 s. Since then the whole-circuit, kickback and HBM decks keep a
+stricter truncation-error tolerance (design notes, section 8, note 26).
+The extracted macro has about 700 transistors, half of them in the
+sequencer, and the clocked benches spend most of their time in their
+wake-ups, while the sequencer is clocked (design note 24), so the plan's
+budget of 6000 CPU-seconds for a whole run is not kept.
 
 Every open row stands in `signoff/pending` with its reason. Beside the HBM
-rows it holds one crossing, the detector's release at fast_rc_slow, from
-`make crossings` on 1c67310 (section 2).
+rows it holds the detector's release at the crossing fast_rc_slow and the
+clamp's current during a power-up at fast (section 2).
