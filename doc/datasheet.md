@@ -98,56 +98,56 @@ The runs are named as follows.
 
 | Run | What was run |
 |---|---|
-| CI 29c2741 | `bash .ci/run` on a clean clone of commit 29c2741, which ran `signoff run signoff/lavis.toml` (figures from its values.csv and the model bench's run folders) and the block configurations beside it, then drew the curves of section 7 from its run folders |
+| CI 539f219 | `bash .ci/run` on a clean clone of commit 539f219, which ran `signoff run signoff/lavis.toml` (figures from its values.csv and the run folders of its benches) and the block configurations beside it, then drew the curves of section 7 from its run folders |
+| ramps 539f219 | `make ramps` on commit 539f219, extracted core |
+| convergence 539f219 | `make convergence` on commit 539f219, extracted core |
+| crossing 539f219 | `signoff sim crossings/lavis.toml trigger --corner fast_rc_slow --samples 0` on commit 539f219, extracted core |
 | crossings 1c67310 | `make crossings` on commit 1c67310, with the extracted core |
 
 The ron bench reads dV/dI across the switch with a 100 ohm source, which
-does not enter the figure. With the application's 1 kOhm the pad was still
-settling when each point was read, and Ron read 9 to 12 percent low (446
-against 509 ohm at slow).
+does not enter the figure.
 
 The characteristics of the macro are given below, with the worst mismatch
 sample where a row draws samples.
 
 | Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Switch on-resistance, highest over 0 V to VDD, VDD = 1.08 V (ohm) | ron | at most 1000 | 57.0 | 509 | 22.2 | extracted core | CI 29c2741 | met |
-| As above, worst of 20 mismatch samples a corner (ohm) | ron_mismatch | at most 1000 | 57.6 | 519 | 22.3 | extracted core | CI 29c2741 | met |
-| Error at the CDAC 100 ns after a 0-to-VDD source step, untrimmed (LSB) | settle | at most 0.5 | 0.134 | 0.263 | 0.178 | extracted core | CI 29c2741 | met |
-| Largest forward bias of a switch junction to its well under CDAC kickback (V) | kickback_forward | at most 0.3 | 0.096 | 0.074 | 0.133 | extracted core | CI 29c2741 | met |
-| DC input current of the ready macro, worst of pad at 0 V, VDD/2 and VDD (nA) | input_leakage | at most 100 | 6.07 | 0.88 | 79.9 | extracted core | CI 29c2741 | met |
-| VDD at which the clamp conducts 1 mA on a slow ramp (V) | trigger | 1.5 to 3.0 | 2.36 | 2.67 | 1.94 | extracted core | CI 29c2741 | met |
-| VDD at which trig releases on a slow falling ramp (V) | release | at least 1.45 | 2.05 | 2.41 | 1.57 | extracted core | CI 29c2741 | met |
-| Trigger and release, worst of 20 mismatch samples a corner (V) | trigger_mismatch, release_mismatch | as above | 2.38, 2.03 | 2.69, 2.40 | 1.92, 1.54 | extracted core | CI 29c2741 | met |
-| Clamp current in DC at 1.32 V, 85 C (uA) | clamp_dc | at most 10 | 0.008 | 0.002 | 0.039 | extracted core | CI 29c2741 | met |
-| Peak clamp current on a 100 ns ramp to 1.32 V, 85 C (uA) | clamp_ramp | at most 10 | 0.50 | 0.11 | 3.45 | extracted core | CI 29c2741 | met |
-| Supply current, active, leakage included (uA) | idd_active | at most 2 | 0.064 | not run | not run | extracted core | CI 29c2741 | met |
-| Supply current in power-down (nA) | idd_powerdown | at most 200 | 58.1 | not run | not run | extracted core | CI 29c2741 | met |
-| Supply current in power-down at 85 C (nA) | idd_powerdown_hot (stretch) | at most 50 | 320 | not run | not run | extracted core | CI 29c2741 | not met |
-| Whole macro from power-up, worst sampled error over a conversion sequence (LSB) | function | at most 0.5 | 0.020 | 0.028 | 0.292 | extracted core | CI 29c2741 | met |
+| Switch on-resistance, highest over 0 V to VDD, VDD = 1.08 V (ohm) | ron | at most 1000 | 57.0 | 509 | 22.2 | extracted core | CI 539f219 | met |
+| As above, worst of 20 mismatch samples a corner (ohm) | ron_mismatch | at most 1000 | 58.4 | 534 | 22.5 | extracted core | CI 539f219 | met |
+| Error at the CDAC 100 ns after a 0-to-VDD source step, untrimmed (LSB) | settle | at most 0.5 | 0.139 | 0.272 | 0.187 | extracted core | CI 539f219 | met |
+| Largest forward bias of a switch junction to its well under CDAC kickback (V) | kickback_forward | at most 0.3 | 0.095 | 0.074 | 0.132 | extracted core | CI 539f219 | met |
+| DC input current of the ready macro, worst of pad at 0 V, VDD/2 and VDD (nA) | input_leakage | at most 100 | 6.15 | 0.88 | 79.9 | extracted core | CI 539f219 | met |
+| VDD at which the clamp conducts 1 mA on a slow ramp (V) | trigger | 1.5 to 3.0 | 2.38 | 2.69 | 1.96 | extracted core | CI 539f219 | met |
+| VDD at which trig releases on a slow falling ramp (V) | release | at least 1.45 | 2.02 | 2.39 | 1.52 | extracted core | CI 539f219 | met |
+| Trigger and release, worst of 20 mismatch samples a corner (V) | trigger_mismatch, release_mismatch | as above | 2.40, 1.99 | 2.70, 2.36 | 1.93, 1.48 | extracted core | CI 539f219 | met |
+| Clamp current in DC at 1.32 V, 85 C (uA) | clamp_dc | at most 10 | 0.008 | 0.002 | 0.039 | extracted core | CI 539f219 | met |
+| Peak clamp current on a 100 ns ramp to 1.32 V, 85 C (uA) | clamp_ramp | at most 10 | 0.24 | 0.06 | 1.17 | extracted core | CI 539f219 | met |
+| Supply current, active, leakage included (uA) | idd_active | at most 2 | 0.068 | not run | not run | extracted core | CI 539f219 | met |
+| Supply current in power-down (nA) | idd_powerdown | at most 200 | 61.2 | not run | not run | extracted core | CI 539f219 | met |
+| Supply current in power-down at 85 C (nA) | idd_powerdown_hot (stretch) | at most 50 | 359 | not run | not run | extracted core | CI 539f219 | not met |
+| Whole macro from power-up, worst sampled error over a conversion sequence (LSB) | function | at most 0.5 | 0.019 | 0.030 | 0.292 | extracted core | CI 539f219 | met |
 
 The specification sets supply current at typical only. At the crossings
-(run crossings 1c67310, extracted core) idd_active read 2.27 uA and
-idd_powerdown 1923 nA at fast_rc_slow (ff, 1.32 V, 85 C, resistors and
-capacitors at their slow extreme), and idd_powerdown 1432 nA at fast_low
-(ff, 1.08 V, 85 C). Of the power-down current at 85 C the detector draws
-288 nA (Lavis design review record, FR-9).
+(run crossings 1c67310, the earlier detector and switch, extracted core)
+idd_active read 2.27 uA and idd_powerdown 1923 nA at fast_rc_slow (ff,
+1.32 V, 85 C, resistors and capacitors at their slow extreme), and
+idd_powerdown 1432 nA at fast_low (ff, 1.08 V, 85 C).
 
 The drawn blocks were also run alone in the same CI run, each against its
 own configuration. Their figures are listed below.
 
 | Figure | Value | Mark | Run |
 |---|---|---|---|
-| Switch on-resistance, worst corner (signoff/lavis_switch.toml) | 504.5 ohm | extracted | CI 29c2741 |
-| Detector trigger, worst corner (signoff/lavis_detector.toml) | 2.645 V | extracted | CI 29c2741 |
-| Gating stop delay, trig_b to en_sw (signoff/lavis_gating.toml) | 0.77 ns | extracted | CI 29c2741 |
+| Switch on-resistance, worst corner (signoff/lavis_switch.toml) | 504.5 ohm | extracted | CI 539f219 |
+| Detector trigger, lowest and highest corner (signoff/lavis_detector.toml) | 1.959 to 2.663 V | extracted | CI 539f219 |
+| Gating stop delay, trig_b to en_sw, worst corner (signoff/lavis_gating.toml) | 0.77 ns | extracted | CI 539f219 |
 
-At the crossings (run crossings 1c67310, extracted core) ron reached 451
-ohm (slow_rc_fast, with the ron bench's former 1 kOhm source, which read
-9 to 12 percent low), settle 0.312 LSB (fast_rc_slow), kickback_forward
+At the crossings (run crossings 1c67310, the earlier detector and switch,
+extracted core) settle read 0.312 LSB (fast_rc_slow), kickback_forward
 0.138 V, the trigger 1.86 to 2.75 V and the clamp 3.45 uA, all within
-their limits. release read 1.42 V at fast_rc_slow against 1.45 V, which
-stands as an open crossing.
+their limits. On the present detector the release at fast_rc_slow reads
+1.367 V against 1.45 V, with the trigger at 1.88 V (run crossing
+539f219), which stands as an open crossing.
 
 ## 5 Operating modes and timing
 
@@ -172,12 +172,12 @@ The timing figures are given in the next table.
 
 | Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| pd release to ready, release 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 563 | extracted core | CI 29c2741 | met |
-| Highest Ron over 0 V to VDD with the gates frozen when ready rises (ohm) | wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 29c2741 | met |
-| End of a pd or trig pulse of 20, 60 or 150 ns to ready, worst (ns) | pulse_wake_time | at most 1000 | 626 | 841 | 670 | extracted core | CI 29c2741 | met |
-| Highest Ron when ready rises after such a pulse (ohm) | pulse_wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 29c2741 | met |
-| rst_n release to ready after power-up, worse of a 10 ns and a 10 us ramp (ns) | startup_ready | at most 1000 | 564 | 817 | 563 | extracted core | CI 29c2741 | met |
-| pd release to ready, worst of 64 clock phases (ns) | model_wake_time | at most 1000 | 623 | 901 | 615 | model | CI 29c2741 | met |
+| pd release to ready, release 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 625 | extracted core | CI 539f219 | met |
+| Highest Ron over 0 V to VDD with the gates frozen when ready rises (ohm) | wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 539f219 | met |
+| End of a pd or trig pulse of 20, 60 or 150 ns to ready, worst (ns) | pulse_wake_time | at most 1000 | 689 | 903 | 732 | extracted core | CI 539f219 | met |
+| Highest Ron when ready rises after such a pulse (ohm) | pulse_wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 539f219 | met |
+| rst_n release to ready after power-up, worse of a 10 ns and a 10 us ramp (ns) | startup_ready | at most 1000 | 564 | 817 | 625 | extracted core | CI 539f219 | met |
+| pd release to ready, worst of 64 clock phases (ns) | model_wake_time | at most 1000 | 623 | 901 | 678 | model | CI 539f219 | met |
 
 The gating releases the sequencer's clear 22 to 59 ns after pd falls, once
 the header has brought up the sequencer's rail. A clear released while clk
@@ -188,9 +188,31 @@ runs of the same corner, which gives the model_wake_time row.
 
 After power-up trig, the switch well and the clamp current settle at every
 corner (rows startup_trig, startup_well and startup_clamp, met in CI
-29c2741). The wake bench ran at all four crossings with 816 ns and 502 ohm
-at worst (slow_rc_fast, `signoff sim crossings/lavis.toml wake`, extracted
-core).
+539f219). The wake bench ran at all four crossings with 816 ns and 502 ohm
+at worst (slow_rc_fast, `signoff sim crossings/lavis.toml wake`, run
+crossings 1c67310, the earlier detector and switch).
+
+The detector's edge trigger, which a zap behind 7.5 uH must fire at slow,
+also fires on a fast power-up, and the hold then keeps the clamp on for
+about 1.7 us. The peak clamp current over each power-up is given below;
+the specification judges only the 100 ns ramp (clamp_ramp).
+
+| VDD ramp | tt | slow | fast | Run |
+|---|---|---|---|---|
+| 10 ns | 0.20 uA | 0.0004 uA | 70 uA | CI 539f219, startup bench |
+| 30 ns | | | 2.8 uA | ramps 539f219, fast only |
+| 100 ns | 0.24 uA | 0.06 uA | 1.2 uA | CI 539f219 (clamp_ramp); ramps 539f219 at fast |
+| 1 us | | | 1.1 uA | ramps 539f219, fast only |
+| 10 us | 0.002 uA | 0.00000 uA | 350 uA | CI 539f219, startup bench |
+
+The fastest ramp that keeps the clamp under 10 uA is 10 ns at tt and slow
+and 30 ns at fast. Ramps of 1 and 3 ns fired the clamp at 0.12 to 0.42 A
+at every corner in scratch runs of the whole macro on the same detector
+before its last two changes (Lavis design notes, section 8, note 11); the
+sweep `make ramps` was not completed at tt and slow on 539f219. At fast
+the 10 us ramp draws 350 uA: below about 0.5 V of supply trig follows VDD
+to 0.43 V and the clamp conducts below its threshold. This is open and
+listed in `signoff/pending`.
 
 ## 6 ESD behaviour
 
@@ -219,34 +241,55 @@ from each case's waveforms.
 
 | Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Peak ain, awake and mid-wake (V) | hbm_node_peak | at most 2.5 | 4.58 | 4.26 | 4.70 | extracted core | CI 29c2741 | not met |
-| Peak ain, power-down and unpowered (V) | hbm_idle_node_peak | at most 2.5 | 2.03 | 2.15 | 1.37 | extracted core | CI 29c2741 | met |
-| Peak of the floating VDD, awake and mid-wake (V) | hbm_vdd_peak | at most 3.3 | 2.90 | 3.39 | 2.96 | extracted core | CI 29c2741 | not met at slow |
-| Peak of the floating VDD, power-down and unpowered (V) | hbm_idle_vdd_peak | at most 3.3 | 2.91 | 3.40 | 2.97 | extracted core | CI 29c2741 | not met at slow |
-| Peak thin-oxide voltage, awake and mid-wake (V) | hbm_oxide | at most 2.5 | 3.17 | 3.40 | 3.26 | extracted core | CI 29c2741 | not met |
-| Peak thin-oxide voltage, power-down and unpowered (V) | hbm_idle_oxide | at most 2.5 | 3.07 | 3.40 | 3.14 | extracted core | CI 29c2741 | not met |
-| Peak thin-oxide voltage, -2 kV, awake and mid-wake (V) | hbm_neg_oxide | at most 2.5 | 2.03 | 2.00 | 2.07 | extracted core | CI 29c2741 | met |
-| Peak thin-oxide voltage, -2 kV, power-down and unpowered (V) | hbm_neg_idle_oxide | at most 2.5 | 2.07 | 2.01 | 2.18 | extracted core | CI 29c2741 | met |
-| Lowest ain, -2 kV, awake and mid-wake (V) | hbm_negative_node_min (stretch) | at least -0.5 | -0.97 | -1.01 | -0.93 | extracted core | CI 29c2741 | not met |
-| Lowest ain, -2 kV, power-down and unpowered (V) | hbm_neg_idle_node_min (stretch) | at least -0.5 | -0.89 | -0.87 | -0.86 | extracted core | CI 29c2741 | not met |
+| Peak ain, awake and mid-wake, behind 7.5 uH (V) | hbm_node_peak_inductor | at most 2.5 | 2.23 | 2.14 | 2.31 | extracted core | CI 539f219 | met |
+| Peak ain, awake and mid-wake, behind 1 pH (V) | hbm_node_peak_step, hbm_node_peak | at most 2.5 | 3.72 | 3.53 | 3.92 | extracted core | CI 539f219 | not met |
+| Peak ain, power-down and unpowered, 7.5 uH and 1 pH (V) | hbm_idle_node_peak_inductor, hbm_idle_node_peak_step | at most 2.5 | 0.37, 0.60 | 0.32, 0.50 | 1.03, 1.25 | extracted core | CI 539f219 | met |
+| Peak of the floating VDD, awake and mid-wake (V) | hbm_vdd_peak | at most 3.3 | 2.40 | 2.35 | 2.44 | extracted core | CI 539f219 | met |
+| Peak of the floating VDD, power-down and unpowered (V) | hbm_idle_vdd_peak | at most 3.3 | 2.40 | 2.35 | 2.45 | extracted core | CI 539f219 | met |
+| Peak thin-oxide voltage, awake and mid-wake (V) | hbm_oxide | at most 2.5 | 2.79 | 2.70 | 2.87 | extracted core | CI 539f219 | not met |
+| Peak thin-oxide voltage, power-down and unpowered (V) | hbm_idle_oxide | at most 2.5 | 2.51 | 2.46 | 2.57 | extracted core | CI 539f219 | not met |
+| Peak thin-oxide voltage, -2 kV, awake and mid-wake (V) | hbm_neg_oxide | at most 2.5 | 2.09 | 2.02 | 2.17 | extracted core | CI 539f219 | met |
+| Peak thin-oxide voltage, -2 kV, power-down and unpowered (V) | hbm_neg_idle_oxide | at most 2.5 | 2.09 | 2.02 | 2.17 | extracted core | CI 539f219 | met |
+| Lowest ain, -2 kV, awake and mid-wake (V) | hbm_negative_node_min (stretch) | at least -0.5 | -0.98 | -1.02 | -0.93 | extracted core | CI 539f219 | not met |
+| Lowest ain, -2 kV, power-down and unpowered (V) | hbm_neg_idle_node_min (stretch) | at least -0.5 | -0.89 | -0.88 | -0.86 | extracted core | CI 539f219 | not met |
 
-The awake cases fail because the switch's pad-facing sense is thick oxide
-and reacts too late to the 10 ps edge, while the pad starts at VDD. ain
-follows the pad through the closed switch until the switch opens. With the
-standard's 7.5 uH the same cases reach 2.5 to 3.1 V. The edge of the zap
-leaves VDD under 3.0 V, but at slow the tail of the zap charges the
-floating VDD again after the detector has released, past the detector's
-static trigger. Every thin device on vdd sees that peak, so the thin-oxide
-rows stay open with the VDD rows. The tail depends on the step control:
-with a truncation-error tolerance of 2 instead of 1 the VDD peak at slow
-read 3.34 V and the power-down cases' ain peak at slow 2.39 V, so
-hbm_idle_node_peak holds with less margin than the table shows.
+Under a positive zap into a powered macro, a thin-oxide pMOS in the switch
+with its gate on vdd senses the pad passing vdd and, through three
+inverters on vdd, pulls the pMOS gate to the pad, releases its pull-down
+and takes the nMOS gate low, without waiting for the detector. Behind the
+standard's 7.5 uH, whose edge takes nanoseconds, the switch is open before
+ain reaches 2.5 V. Behind 1 pH the pad rises by 3 V in 10 ps, and ain
+follows it through the closed switch for the 140 ps that the sense chain
+takes, so the awake and mid-wake cases stay above 2.5 V. Turning the pMOS
+off within 15 ps would need about 90 um of thin pMOS already conducting
+from the pad, which would leak more into the pad at 85 C than the 100 nA
+that the input leakage row allows (Lavis design notes, section 4).
+
+Once the edge trigger has fired, the detector holds the clamp on for 1.5
+to 3 us, until the tester's current has decayed, and 360 pF of MIM
+decoupling keeps the floating VDD under 2.45 V through the whole zap. The
+thin-oxide rows still read 2.46 to 2.87 V. The worst devices are thin pMOS
+on vdd whose gate or drain sits at vss (the gating's ready and clock
+drivers and the detector's XMp3), and in the mid-wake 1 pH case the
+gating's ready driver sees more than the VDD peak.
+
+The pass devices of the switch are the technique's listed exception: their
+gate oxide sees the pad by the nature of the technique, 4.34 to 4.38 V
+under positive zaps and 3.04 to 3.44 V under negative ones (oxide_switch_v,
+CI 539f219). The reference paper's switch, of thin oxide alone, passed
+2 kV HBM in silicon and failed at its pMOS at 2.75 kV (Active ESD
+Protection for Input Transistors in a 40-nm CMOS Process, section IV).
+
+`make convergence` reran the positive HBM benches at slow with a
+truncation-error tolerance of 0.5 and a 1 ns step limit (run convergence
+539f219); its figures are in the design notes, section 8, and the figure
+signed off is the worse of the two.
 
 ## 7 Typical curves
 
 The curves are drawn by scripts/plots.py from the run folders that a
 sign-off run leaves, and each names the commit it was made on. The copies
-here were drawn from the run folders of CI 29c2741 (extracted core).
+here were drawn from the run folders of CI 539f219 (extracted core).
 
 Switch on-resistance against pad voltage at VDD = 1.08 V, each point one
 dV/dI step of the ron bench:
@@ -272,15 +315,15 @@ Wake-up from power-down at tt, pd released 2 ns after a clock edge:
 The detector, the switch and the gating are drawn by a KLayout Python
 script from the kit's PCells. The pad diodes and the clamp are not drawn
 and run as schematic netlists with their estimated resistances. The
-clamp's eight MIM plates of 100 um x 100 um are estimated at 0.08 mm2
+clamp's 24 MIM plates of 100 um x 100 um are estimated at 0.24 mm2
 beside it. The drawn blocks are listed below, with their sizes read from
 the GDS by scripts/plots.py.
 
 | Block | Size | DRC | LVS | Run |
 |---|---|---|---|---|
-| lavis_detector | 169.5 x 168.1 um | clean | match | CI 29c2741 |
-| lavis_switch | 485.0 x 87.5 um | clean | match | CI 29c2741 |
-| lavis_gating | 311.2 x 110.3 um | clean | match | CI 29c2741 |
+| lavis_detector | 251.1 x 191.5 um | clean | match | CI 539f219 |
+| lavis_switch | 585.5 x 94.1 um | clean | match | CI 539f219 |
+| lavis_gating | 311.2 x 110.3 um | clean | match | CI 539f219 |
 
 The n-well of the switch is not extracted, so cells/lavis.sp adds 200 fF
 from the well to vss beside the extracted switch, sized from the drawn
@@ -319,28 +362,28 @@ runs Verilator's lint on the model, simulates the blocks at the corner,
 writes the table, runs the model in Icarus and measures it through its
 ports. The model's mid-rail Ron is compared with an independent transistor
 run, a current step at pad = VDD/2 that is not a point of the table. The
-figures of run CI 29c2741 are given below, beside the transistor
+figures of run CI 539f219 are given below, beside the transistor
 benches' figures of the same run.
 
 | Figure | Row | Limit | tt | slow | fast | Mark |
 |---|---|---|---|---|---|---|
 | Ron at mid-rail, independent transistor run (ohm) | | | 28.6 | 463 | 10.8 | extracted core |
 | Ron at mid-rail, model (ohm) | | | 28.8 | 479 | 10.9 | model |
-| Difference of the model's Ron from the transistors' (%) | model_ron | at most 10 at tt | 0.78 | 3.26 | 0.65 | model |
-| Highest Ron over 0 V to VDD at VDD = 1.08 V, model (ohm) | model_ron_max | at most 1000 | 56.7 | 493 | 22.1 | model |
+| Difference of the model's Ron from the transistors' (%) | model_ron | at most 10 at tt | 0.78 | 3.29 | 0.64 | model |
+| Highest Ron over 0 V to VDD at VDD = 1.08 V, model (ohm) | model_ron_max | at most 1000 | 56.7 | 494 | 22.2 | model |
 | As above, ron bench (ohm) | ron | at most 1000 | 57.0 | 509 | 22.2 | extracted core |
-| Settling error 100 ns after a 0-to-VDD step, model (LSB) | model_settle | at most 0.5 | 0.121 | 0.237 | 0.111 | model |
-| As above, settle bench (LSB) | settle | at most 0.5 | 0.134 | 0.263 | 0.178 | extracted core |
-| Trigger voltage, model (V) | model_trigger | 1.5 to 3.0 | 2.36 | 2.67 | 1.94 | model |
-| As above, trigger bench (V) | trigger | 1.5 to 3.0 | 2.36 | 2.67 | 1.94 | extracted core |
-| pd release to ready, model, worst of 64 phases (ns) | model_wake_time | at most 1000 | 623 | 901 | 615 | model |
-| As above, wake bench, pd 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 563 | extracted core |
+| Settling error 100 ns after a 0-to-VDD step, model (LSB) | model_settle | at most 0.5 | 0.127 | 0.246 | 0.119 | model |
+| As above, settle bench (LSB) | settle | at most 0.5 | 0.139 | 0.272 | 0.187 | extracted core |
+| Trigger voltage, model (V) | model_trigger | 1.5 to 3.0 | 2.38 | 2.69 | 1.96 | model |
+| As above, trigger bench (V) | trigger | 1.5 to 3.0 | 2.38 | 2.69 | 1.96 | extracted core |
+| pd release to ready, model, worst of 64 phases (ns) | model_wake_time | at most 1000 | 623 | 901 | 678 | model |
+| As above, wake bench, pd 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 625 | extracted core |
 
 The block runs gave these parameters: the gating's clear delay of 30, 59
-and 22 ns, en_sw to sw_ok of 270, 503 and 285 ns, and 5.2 to 5.5 pF on the
+and 22 ns, en_sw to sw_ok of 290, 521 and 326 ns, and 5.3 to 5.6 pF on the
 pad and 0.8 to 1.6 pF on ain, at tt, slow and fast. The table's 20 mV
 grid misses the top of the sharp Ron peak at slow, so the model's highest
-Ron there reads 493 against 509 ohm from the ron bench's 10 mV steps.
+Ron there reads 494 against 509 ohm from the ron bench's 10 mV steps.
 
 The model's limits are these. One pole under-reads settling at fast,
 because the pad-to-gp capacitor of the switch adds a slower tail (Lavis
@@ -353,39 +396,37 @@ worst phase at tt only (section 5).
 
 ## 10 Sign-off status
 
-The last `signoff run signoff/lavis.toml` (CI 29c2741) ended SIGNOFF OPEN,
+The last `signoff run signoff/lavis.toml` (CI 539f219) ended SIGNOFF OPEN,
 with every failed row on the pending list, and the three block
 configurations ended SIGNOFF PASS beside it. Every planted fault was
 caught: the two circuit faults (the switch's well strapped to the pad, and
 the switch's pMOS left at one 1 um finger, which fails the ron row and the
 model's own Ron row), the layout faults of the block configurations, and
-the logic fault (the READY flop without its asynchronous clear). The rows that are not met are listed below with their worst
-figure and the best one recorded. Every figure here is marked extracted
-core.
+the logic fault (the READY flop without its asynchronous clear). The rows
+that are not met are listed below with their worst figure and the best one
+recorded. Every figure here is marked extracted core.
 
 | Row | Limit | Worst | Best recorded | Reason |
 |---|---|---|---|---|
-| hbm_node_peak | at most 2.5 V | 4.70 V at fast (CI 29c2741) | 2.72 V at tt, with the pad left where a failed operating point put it (Lavis design notes, section 4, attempt 3) | The thick-oxide pad sense opens the switch too late on the 10 ps edge |
-| hbm_vdd_peak | at most 3.3 V | 3.39 V at slow (CI 29c2741) | 3.34 V at slow with a truncation-error tolerance of 2, which the bench does not use | The zap's tail recharges the floating VDD after the detector releases |
-| hbm_idle_vdd_peak | at most 3.3 V | 3.40 V at slow (CI 29c2741) | as the figure | As hbm_vdd_peak |
-| hbm_oxide | at most 2.5 V | 3.40 V at slow (CI 29c2741) | as the figure | Every thin device on vdd sees the VDD peak |
-| hbm_idle_oxide | at most 2.5 V | 3.40 V at slow (CI 29c2741) | as the figure | As hbm_oxide |
-| hbm_negative_node_min (stretch) | at least -0.5 V | -1.01 V at slow (CI 29c2741) | as the figure | An isolated p-well for the switch nMOS is still needed (Lavis design review record, FR-3) |
-| hbm_neg_idle_node_min (stretch) | at least -0.5 V | -0.89 V at tt (CI 29c2741) | as the figure | As hbm_negative_node_min |
-| idd_powerdown_hot (stretch) | at most 50 nA | 320 nA at 85 C (CI 29c2741) | as the figure | The detector draws 288 nA of it (FR-9) |
-| release at the crossing fast_rc_slow | at least 1.45 V | 1.42 V (crossings 1c67310) | 1.60 V with less hysteresis and a wider first-stage pull-up, which took the power-down HBM peak at slow to 2.69 V (design notes, section 7) | Outside the sign-off corners, listed as open |
+| hbm_node_peak, hbm_node_peak_step | at most 2.5 V | 3.92 V at fast (CI 539f219) | 3.53 V at slow (CI 539f219); 3.87 V at tt in a scratch run with an edge-coupled shunt, not kept (Lavis design notes, section 4, attempt 6) | The 10 ps edge outruns the pad sense |
+| hbm_oxide | at most 2.5 V | 2.87 V at fast (CI 539f219) | 2.70 V at slow | Thin pMOS on vdd with gate or drain at vss see the whole VDD peak, and the gating's ready driver more in the mid-wake 1 pH case |
+| hbm_idle_oxide | at most 2.5 V | 2.57 V at fast (CI 539f219) | 2.46 V at slow | As hbm_oxide |
+| hbm_negative_node_min (stretch) | at least -0.5 V | -1.02 V at slow (CI 539f219) | as the figure | An isolated p-well for the switch nMOS is still needed (Lavis design review record, FR-3) |
+| hbm_neg_idle_node_min (stretch) | at least -0.5 V | -0.89 V at tt (CI 539f219) | as the figure | As hbm_negative_node_min |
+| idd_powerdown_hot (stretch) | at most 50 nA | 359 nA at 85 C (CI 539f219) | as the figure | Mostly the detector's standing current (FR-9) |
+| release at the crossing fast_rc_slow | at least 1.45 V | 1.367 V (crossing 539f219) | 1.60 V with less hysteresis and a wider first-stage pull-up on the earlier detector, which took the power-down HBM peak at slow to 2.69 V (design notes, section 7) | Outside the sign-off corners, listed as open |
 
 The rows of the real-number model and of the sequencer's logic are listed
 below.
 
 | Row | Limit | Figure | Mark | Run | Status |
 |---|---|---|---|---|---|
-| model_ron (model against the transistors at mid-rail, tt) | at most 10 % | 0.78 % | model | CI 29c2741 | met |
-| logic_bench (failures of the self-checking sequencer testbench) | at most 0 | 0 | RTL in Icarus | CI 29c2741 | met |
-| logic_reset (unknown outputs after a clear, RTL and Yosys netlist in Icarus) | at most 0 | 0 | RTL and netlist | CI 29c2741 | met |
-| logic_setup_slack (routed sequencer, worst of slow and fast, 5 % derate) | at least 0 ns | 4.30 ns | routed | CI 29c2741 | met |
-| logic_hold_slack (as above) | at least 0 ns | 0.137 ns | routed | CI 29c2741 | met |
-| logic_route (violations after detailed routing) | at most 0 | 0 | routed | CI 29c2741 | met |
+| model_ron (model against the transistors at mid-rail, tt) | at most 10 % | 0.78 % | model | CI 539f219 | met |
+| logic_bench (failures of the self-checking sequencer testbench) | at most 0 | 0 | RTL in Icarus | CI 539f219 | met |
+| logic_reset (unknown outputs after a clear, RTL and Yosys netlist in Icarus) | at most 0 | 0 | RTL and netlist | CI 539f219 | met |
+| logic_setup_slack (routed sequencer, worst of slow and fast, 5 % derate) | at least 0 ns | 4.31 ns | routed | CI 539f219 | met |
+| logic_hold_slack (as above) | at least 0 ns | 0.137 ns | routed | CI 539f219 | met |
+| logic_route (violations after detailed routing) | at most 0 | 0 | routed | CI 539f219 | met |
 
 The sequencer is placed and routed by the stock OpenROAD flow in a 100 um
 square, with clk, rst_n and pd on its west edge and trig, sw_ok, en and
@@ -396,5 +437,5 @@ is not run, because the flow's LVS step fails as installed. A glitch of
 sw_ok that one clock edge samples does reach READY, as a two-flop
 synchroniser allows.
 
-Every other row of signoff/lavis.toml was met in CI 29c2741 at every
+Every other row of signoff/lavis.toml was met in CI 539f219 at every
 corner where it applies.
