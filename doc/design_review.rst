@@ -226,7 +226,7 @@ pending list of the sign-off configuration with its figure and reason.
    * - RV-4
      - Slow, power-down and unpowered: hbm_idle_node_peak read 2.154 V with trtol=1 and 2.390 V with trtol=2.
      - moderate
-     - `make convergence` reruns the positive HBM benches with trtol=0.5 and a 1 ns step limit, and the worse of the two figures is the one signed off. Its figures are in the design notes (section 8).
+     - `make convergence` reruns the positive HBM benches with trtol=0.5 and a 1 ns step limit, and the worse of the two figures is the one signed off. On 539f219 every figure at slow agreed with the CI run's to 1 mV, since the clamp is now held through the zap's tail (design notes, section 8, note 27).
      - `make convergence`, outside CI
    * - NC-1
      - `make` on a fresh clone stopped after 2 s for want of build/lvs/lavis_detector.sp, because the bench targets depended on the sequencer netlist only.

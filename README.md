@@ -137,10 +137,9 @@ VDD at 2.35 to 2.45 V through the whole zap. The thin-oxide rows still read
 sits at vss, in the gating's ready and clock outputs and the detector's
 XMp3, so they see the whole VDD peak, and in the mid-wake 1 pH case more.
 
-`make convergence` reran the positive HBM benches at slow with a
-truncation-error tolerance of 0.5 and a 1 ns step limit; its figures are in
-the design notes (section 8), and the sign-off figure is the worse of the
-two. `make ramps` powers the macro up on ramps of 1 to 100 ns. The start-up
+`make convergence` on 539f219 reran the positive HBM benches at slow with
+a truncation-error tolerance of 0.5 and a 1 ns step limit, and every figure
+agreed with the CI run's to 1 mV (design notes, section 8, note 27). `make ramps` powers the macro up on ramps of 1 to 100 ns. The start-up
 bench also prints the clamp's peak over each whole run: at fast the 10 us
 ramp drew 350 uA and the 10 ns ramp 70 uA, as trig followed VDD to 0.43 V
 below the chain's threshold, which no row judges yet and which stands in

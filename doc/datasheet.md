@@ -282,8 +282,8 @@ Protection for Input Transistors in a 40-nm CMOS Process, section IV).
 
 `make convergence` reran the positive HBM benches at slow with a
 truncation-error tolerance of 0.5 and a 1 ns step limit (run convergence
-539f219); its figures are in the design notes, section 8, and the figure
-signed off is the worse of the two.
+539f219). Every figure agreed with those of CI 539f219 at slow to 1 mV
+(Lavis design notes, section 8, note 27).
 
 ## 7 Typical curves
 

@@ -663,3 +663,13 @@ ngspice.
     now set trtol=1, as the clocked benches do; the whole-circuit bench
     then took about 7 minutes a corner on one core and gave 0.019, 0.030
     and 0.292 LSB.
+27. **Convergence of the HBM figures.** `make convergence` on 539f219
+    reran hbm and hbm_idle at slow with a truncation-error tolerance of
+    0.5 and a 1 ns step limit. Every figure agreed with the CI run of
+    539f219 at slow to 1 mV: ain 3.528 V (2.143 V behind 7.5 uH) awake and
+    mid-wake, 0.497 V (0.316 V) in power-down and unpowered, VDD 2.353 and
+    2.354 V, thin oxide 2.703 and 2.460 V. With the clamp now held through
+    the zap's tail, the step control no longer moves the figures, so the
+    signed-off figures are those of the CI run. On the earlier detector
+    (c0f7b17) the same target had given 2.019 V in power-down at slow
+    against 2.154 V at trtol=1 and 2.390 V at trtol=2.
