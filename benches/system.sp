@@ -86,6 +86,7 @@ Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
 * each sampling instant, where the sample control falls through half supply.
 * The converter's charge injection after that instant is its own and is left
 * out.
+
 * At tt the transient stopped with 'timestep too small' at the bench clock
 * buffer during the last conversion, as the clocked benches did before
 * they took a stricter truncation-error tolerance.
