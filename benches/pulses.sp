@@ -16,9 +16,9 @@ Lavis wake-up after short pd and trig pulses
 * run side by side. Each pulse ends 2, 20 or 40 ns after a rising clk edge.
 * Each pulse starts, and the run ends, at least 40 ns after ready would
 * rise on a wake-up of the whole 1000 ns allowed, so a slow wake-up still
-* gives its figure. With the wake-up times of the slow corner (879 ns from
-* power-down, 841 ns after a pulse) ready has been high for at least 160 ns
-* before each pulse.
+* gives its figure. With the wake-up times of the slow corner (754 ns from
+* power-down, 716 ns after a pulse, in `signoff sim` runs of the wake and
+* pulses benches) ready has been high for at least 280 ns before each pulse.
 .param tperiod  = 62.5n
 .param trelease = {4*tperiod + 2n}
 .param tend1    = {21*tperiod + 2n}

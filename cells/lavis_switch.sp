@@ -76,7 +76,7 @@ XMgd    lg   vss  pad  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ lg to a negati
 XMnh    gn   vss  nlow vss   sg13_lv_nmos w=4u   l=0.13u ng=1   $ gn to a negative nlow, beats XMnfin
 
 XMnoff  gn   off  nlow vss   sg13_lv_nmos w=2u   l=0.13u ng=1   $ turn-off in about 1 ns
-XMnslow gn   off  vdd  vdd   sg13_lv_pmos w=0.15u l=11u ng=1    $ ramp current, 100 to 300 ns over the corners
+XMnslow gn   off  vdd  vdd   sg13_lv_pmos w=0.3u l=11u  ng=1    $ 0.55 to 1.2 uA, outruns ain's fall coupled in through XMn
 XMnfin  gn   fn_b vdd  vdd   sg13_lv_pmos w=1u   l=0.13u ng=1   $ finishes gn at vdd
 XMnx    gn   nx   nlow vss   sg13_hv_nmos w=20u  l=0.45u ng=4   $ beats the channel coupling that lifts gn under a zap
 
@@ -98,7 +98,7 @@ XMfnn2  fn_t sn   vss  vss   sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * The off level is the well, so a pad above vdd still turns the pMOS off.
 XMpoff  gp   on_p well well  sg13_hv_pmos w=8u   l=0.45u ng=2   $ turn-off in 5 ns, slow enough for the 1 kOhm source to absorb the kick
-XMpslow gp   on_p vss  vss   sg13_hv_nmos w=0.6u l=2u   ng=1    $ ramp current, 4 to 9 uA over the corners
+XMpslow gp   on_p vss  vss   sg13_hv_nmos w=0.6u l=1.4u ng=1    $ 4 to 11 uA, outruns ain's rise coupled in through XMp
 XMpfin  gp   fp   vss  vss   sg13_hv_nmos w=8u   l=0.45u ng=2   $ holds gp against pad edges through XCpg
 
 * Stress pull-up, gp to the pad once the sense below fires. Its gate gx sits

@@ -233,6 +233,11 @@ pending list of the sign-off configuration with its figure and reason.
      - serious
      - Every bench target draws the core and writes its LVS netlists first.
      - tests/test_make_targets.py (`make -n` on a fresh copy must reach the layout and LVS-netlist rules); `make` on a fresh clone
+   * - RV-6
+     - Slow transistors at 85 C, ain holding VDD, pad at 0 V: ready came 1090 ns after the pd release.
+     - serious
+     - Stronger gate ramps (XMnslow 0.3 um, XMpslow L = 1.4 um), about 780 ns.
+     - wake_held bench (wake_held_time, wake_held_ron)
 
 2 Checked and found sound
 =========================

@@ -507,7 +507,7 @@ SWITCH_LOGIC = [
     ("mos", "XMsnp",   "pmos",   0.6,  0.13, 1,  "sn_b",  "gn",    "vdd",   "vdd"),
     ("mos", "XMsnn",   "nmos",   0.15, 4,    1,  "sn_b",  "gn",    "vss",   "vss"),
     ("mos", "XMnfin",  "pmos",   1,    0.13, 1,  "gn",    "fn_b",  "vdd",   "vdd"),
-    ("mos", "XMnslow", "pmos",   0.15, 11,   1,  "gn",    "off",   "vdd",   "vdd"),
+    ("mos", "XMnslow", "pmos",   0.3,  11,   1,  "gn",    "off",   "vdd",   "vdd"),
     ("mos", "XMnoff",  "nmos",   2,    0.13, 1,  "gn",    "off",   "nlow",  "vss"),
     ("mos", "XMnh",    "nmos",   4,    0.13, 1,  "gn",    "vss",   "nlow",  "vss"),
     ("mos", "XMnf",    "nmos",   4,    0.13, 1,  "gn",    "ovf",   "nlow",  "vss"),
@@ -537,7 +537,7 @@ SWITCH_LOGIC = [
 # ahead of the pass devices, so that gp and ain stay short.
 SWITCH_POWER = [
     ("mos", "XMpfin",  "nmosHV", 8,    0.45, 2,  "gp",    "fp",    "vss",   "vss"),
-    ("mos", "XMpslow", "nmosHV", 0.6,  2,    1,  "gp",    "on_p",  "vss",   "vss"),
+    ("mos", "XMpslow", "nmosHV", 0.6,  1.4,  1,  "gp",    "on_p",  "vss",   "vss"),
     ("capacitor", "XCpg", 32, 32, "pad", "gp"),
     ("mos", "XMn",     "nmos",   100,  0.13, 20, "ain",   "gn",    "pad",   "vss", True),
     ("mos", "XMnx",    "nmosHV", 20,   0.45, 4,  "gn",    "nx",    "nlow",  "vss"),

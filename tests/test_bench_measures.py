@@ -181,6 +181,32 @@ def test_wake_fails_when_ready_never_rises(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# wake_held: second wake-up with ain holding its first level
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("held", [1, 0.5, 0])
+def test_wake_held_times_the_second_release(tmp_path, held):
+    figures = figure(tmp_path, "wake_held", "wake_held_ramp.sp", "ron_at_ready_ohm", params={"held": held})
+    assert figures["ready_ns"] == pytest.approx(400, abs=2)
+    assert figures["switch_on_ns"] == pytest.approx(200, abs=2)
+    assert figures["clear_release_ns"] == pytest.approx(40, abs=1)
+    assert figures["ron_at_ready_ohm"] == pytest.approx(1333, rel=0.02)
+
+
+def test_wake_held_fails_when_ain_follows_the_pad(tmp_path):
+    result, figures = run_deck(tmp_path, "wake_held", "wake_held_ramp.sp", params={"held": 1, "gn_off": 1.2})
+    assert result.returncode != 0
+    assert "ain did not hold" in result.stdout
+    assert "ready_ns" not in figures
+
+
+def test_wake_held_fails_when_ready_never_rises(tmp_path):
+    result, figures = run_deck(tmp_path, "wake_held", "wake_held_ramp.sp", params={"held": 1, "ready_delay": "2u"})
+    assert result.returncode != 0
+    assert "ready_ns" not in figures
+
+
+# ----------------------------------------------------------------------------
 # pulses: worst time to ready and worst frozen Ron over three pulses
 # ----------------------------------------------------------------------------
 

@@ -673,3 +673,57 @@ ngspice.
     signed-off figures are those of the CI run. On the earlier detector
     (c0f7b17) the same target had given 2.019 V in power-down at slow
     against 2.154 V at trtol=1 and 2.390 V at trtol=2.
+
+## 9 Wake-up from a held ain
+
+Figures in this section come from `signoff sim` runs on the extracted core
+unless a note says scratch. A scratch run here is a block run of the
+extracted switch alone, outside the project: en_sw through a kit buffer,
+the pad through 1 kOhm from a fixed source, the pad diodes, the well
+capacitance and the converter's load on ain, with ain started by .ic.
+
+1. **Wake-up slowed by ain's history.** At slow transistors and 85 C
+   (ss, 1.08 V, resistors and capacitors wcs), with ain holding VDD from
+   its last sample and the pad at 0 V, the wake_held bench gave 1090 ns
+   from the pd release to ready on 0b1f9df, 1028 ns with ain at VDD/2 and
+   965 ns with ain at 0 V and the pad at VDD, against the wake row's
+   1000 ns. The release came 40 ns after a rising clk edge, so the
+   sequencer's clear released just after clk fell. sw_ok followed en_sw
+   after 743 ns with ain at VDD. Cause: XMnslow gave gn 0.27 uA at that
+   corner, against 0.51 uA at tt, and ain's fall to the pad through the
+   opening pMOS coupled into gn through XMn, so gn's high sense tripped
+   about 170 ns late. The mirror case is the pMOS side's: ain rising to a
+   pad at VDD couples into gp against XMpslow's 2.9 uA. The wake bench
+   starts ain at the pad's level and runs at -40 C at slow, and the model
+   takes its en_sw to sw_ok delay from a block run with the same history,
+   so neither saw it.
+2. **Attempt 1, kept.** XMnslow from 0.15 to 0.3 um (0.55 to 1.2 uA over
+   the corners) and XMpslow from L = 2 to 1.4 um (4.1 to 11 uA). The
+   wake_held bench gives 778, 778 and 840 ns with ain at VDD, VDD/2 and
+   0 V, and the wake bench 564, 754 and 438 ns at tt, slow and fast. The
+   HBM bench's figures behind both networks, kickback_forward at every
+   corner, input_leakage at fast, settle at slow and the model at slow
+   were unchanged to the third digit, and the switch's own configuration
+   passed its DRC, LVS and rows. The en_sw to sw_ok delays of the scratch
+   runs are listed below, in ns, with ain and the pad given as a share of
+   VDD at en_sw.
+
+   | ain, pad | tt before / after | slow before / after | fast before / after | slow at 85 C before / after |
+   |---|---|---|---|---|
+   | 0, 0 | 354 / 197 | 498 / 361 | 413 / 224 | 567 / 400 |
+   | 1, 0 | 463 / 255 | 461 / 334 | 511 / 276 | 741 / 374 |
+   | 0.5, 0 | 410 / 227 | 480 / 348 | 464 / 251 | 651 / 383 |
+   | 0, 1 | 298 / 218 | 550 / 398 | 260 / 154 | 598 / 444 |
+
+3. **A fast pad edge in power-down reopens the pMOS.** A pad that falls
+   within a few nanoseconds pulls gp down through XCpg faster than XMpoff
+   can hold it at the well, and the pMOS conducts for a few nanoseconds.
+   With ain held at VDD and a 1 ns fall of the source, ain dropped to
+   0.99 V at tt, 0.79 V at slow and 85 C and 0.87 V at fast (scratch, the
+   source falling 200 ns after the switch opened; a 100 ns fall gave
+   1.03 V at slow and 85 C, the charge shared through the off devices'
+   overlap). In the first wake_held runs the source fell in 1 ns 40 ns
+   after pd, while gp was still rising at slow and 85 C, and ain fell to
+   0.66 V. No row judges it. The bench therefore moves the source over
+   200 ns once gp has reached the well, and the behaviour stands in
+   signoff/pending as an open item.
