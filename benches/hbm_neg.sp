@@ -10,9 +10,11 @@ Lavis human-body model, -2 kV into the pad, awake and mid-wake
 * The clamp switches in the decaying current of the zap's tail, and the
 * wake-up runs with the pad held just below vdd. With the default
 * truncation error tolerance, or with 3, both stopped with 'timestep too
-* small' at some corner. 2 gives the figures of 1 in both negative
-* benches, to 0.2 mV at every corner, in less CPU time.
-.param truncation_tolerance = 2
+* small' at some corner, and with 2 the awake case at slow stopped 200 ns
+* into its wake-up once the switch's gate ramps were strengthened. 1 runs
+* through, and gives ain at slow within 1 mV of the figure that 2 gave
+* before that change.
+.param truncation_tolerance = 1
 .param step_limit           = 5n
 
 * Newton's current test at vdd sums the leakage of the clamp and the pad

@@ -8,12 +8,12 @@ Lavis detector trigger and release on a slow VDD ramp
 
 * The sequencer is held in reset while VDD rises from 0 V, and its release
 * synchroniser settles as its clear falls with the supply near 0.9 V. With
-* the default truncation-error tolerance some mismatch samples took a step
+* a looser truncation-error tolerance some mismatch samples took a step
 * across that settling that Newton could not follow, and the transient
-* stopped with 'timestep too small' at vdd. A stricter tolerance keeps the
-* steps short there: with 2 all 63 nominal and mismatch runs gave the
-* figures of 1 to 0.2 mV.
-.option trtol=2
+* stopped with 'timestep too small' at vdd: at the default, and at 2 in two
+* samples at slow once the switch's gate ramps were strengthened. 1 keeps
+* the steps short there.
+.option trtol=1
 
 * ----------------------------------------------------------------------------
 * Supplies

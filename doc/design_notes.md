@@ -727,3 +727,24 @@ capacitance and the converter's load on ain, with ain started by .ic.
    0.66 V. No row judges it. The bench therefore moves the source over
    200 ns once gp has reached the well, and the behaviour stands in
    signoff/pending as an open item.
+4. **Two benches stopped on the new switch.** The CI run of 1c9af47
+   stopped the trigger bench in mismatch samples 15 and 18 at slow, with
+   'timestep too small' at vdd near 0.92 V of the ramp, where the
+   sequencer's release synchroniser settles, and the hbm_neg bench at slow
+   200 ns into the awake case's wake-up. The switch's new sizes moved the
+   steps, and both decks had sat at a truncation-error tolerance of 2. At
+   1 both runs went through (plain ngspice on that run's decks): the two
+   samples gave triggers of 2.683 and 2.700 V, and hbm_neg gave ain at
+   -1.019 V, as 539f219 had at 2. Both decks now run at 1.
+5. **A trigger sample that the step control hid.** At a tolerance of 1 the
+   trigger bench's mismatch sample 12 at fast reads 0.542 V: on the 1 V/us
+   ramp trig follows VDD below the chain's threshold, and the clamp passes
+   1 mA at about 0.53 V. With the earlier 2 and the 50 ns step limit the
+   same sample read 1.973 V in the CI run of 1c9af47, because its steps
+   passed over that pulse. The figure is converged: 0.529, 0.536 and 0.542 V at tolerances
+   of 0.5, 1 and 2 with a 10 ns limit, and 0.531 V at 0.5 with 50 ns. The
+   switch before this change gives 0.540 V in the same sample at 1, so
+   the miss lies in the detector, and it is the power-up clamp current of
+   section 8 (signoff/pending, power-up-clamp) in one mismatch sample.
+   No change was made for it, and trigger_mismatch stands in
+   signoff/pending.
