@@ -10,7 +10,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 PDK_ROOT  ?= /opt/pdk
 STDCELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-BENCHES   := hbm hbm_idle hbm_neg hbm_neg_idle ron settle kickback trigger clamp wake pulses supply system leakage model
+BENCHES   := hbm hbm_idle hbm_neg hbm_neg_idle ron settle kickback trigger clamp wake wake_held pulses supply system leakage model
 DRAWN     := lavis_detector lavis_gating lavis_switch
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

@@ -236,7 +236,7 @@ pending list of the sign-off configuration with its figure and reason.
    * - RV-6
      - Slow transistors at 85 C, ain holding VDD, pad at 0 V: ready came 1090 ns after the pd release.
      - serious
-     - Stronger gate ramps (XMnslow 0.3 um, XMpslow L = 1.4 um), about 780 ns.
+     - Stronger gate ramps (XMnslow 0.3 um, XMpslow L = 1.4 um): 778 ns (CI 9571a9a).
      - wake_held bench (wake_held_time, wake_held_ron)
 
 2 Checked and found sound

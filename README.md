@@ -58,7 +58,7 @@ bench of signoff/lavis.toml, and the pad diodes, the clamp and the kit's
 standard cells as netlists, the first two with their stated resistances.
 signoff marks every row "on the schematic" for that reason; each run's
 cells.spice holds the three core blocks as "extracted by Magic". The
-figures below come from the CI run of commit 539f219 on a clean clone
+figures below come from the CI run of commit 9571a9a on a clean clone
 (`bash .ci/run` with an empty HOME), read from build/signoff/lavis/spec/
 values.csv of its `signoff run signoff/lavis.toml`, unless the row names
 another run. The model rows come from the real-number model, with its
@@ -71,23 +71,24 @@ fast (ff, 1.32 V, 85 C).
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | ron, at VDD = 1.08 V | at most 1000 ohm | 57.0 | 509 | 22.2 | met |
-| ron_mismatch, 20 samples a corner | at most 1000 ohm | 58.4 | 534 | 22.5 | met |
-| settle | at most 0.5 LSB (0.3 aimed at) | 0.139 | 0.272 | 0.187 | met |
+| ron_mismatch, 20 samples a corner | at most 1000 ohm | 57.7 | 521 | 22.4 | met |
+| settle | at most 0.5 LSB (0.3 aimed at) | 0.139 | 0.271 | 0.186 | met |
 | kickback_forward | at most 0.3 V (0.2 aimed at) | 0.095 | 0.074 | 0.132 | met |
 | input_leakage (project) | at most 100 nA | 6.15 | 0.88 | 79.9 | met, 20 percent margin at fast |
 | trigger, release | 1.5 to 3.0 V, at least 1.45 V | 2.38, 2.02 | 2.69, 2.39 | 1.96, 1.52 | met |
-| trigger_mismatch, release_mismatch (worst sample) | as above | 2.40, 1.99 | 2.70, 2.36 | 1.93, 1.48 | met |
+| trigger_mismatch, release_mismatch (worst sample) | as above | 2.40, 1.99 | 2.70, 2.36 | 0.54, 1.48 | trigger_mismatch not met at fast (one sample), pending; release met |
 | clamp_dc, clamp_ramp at 1.32 V, 85 C | at most 10 uA | 0.008, 0.24 | 0.002, 0.06 | 0.039, 1.17 | met |
-| wake_time | at most 1000 ns | 626 | 879 | 625 | met |
+| wake_time | at most 1000 ns | 564 | 754 | 438 | met |
 | wake_ron | at most 1000 ohm | 29.8 | 502 | 11.7 | met |
-| pulse_wake_time, pulse_wake_ron (project) | 1000 ns, 1000 ohm | 689, 29.8 | 903, 502 | 732, 11.7 | met |
-| startup_ready (project) | at most 1000 ns | 564 | 817 | 625 | met; trig, well and clamp current settle at every corner |
-| model_ron, model at mid-rail against an independent transistor run | at most 10 percent | 0.78 | | | met (the row judges tt) |
-| model_ron_max, model_settle (project, model) | 1000 ohm, 0.5 LSB | 56.7, 0.127 | 494, 0.246 | 22.2, 0.119 | met |
-| model_trigger, model_wake_time (project, model, worst of 64 clock phases) | 1.5 to 3.0 V, 1000 ns | 2.38, 623 | 2.69, 901 | 1.96, 678 | met |
+| pulse_wake_time, pulse_wake_ron (project) | 1000 ns, 1000 ohm | 564, 29.8 | 716, 502 | 545, 11.7 | met |
+| wake_held_time, wake_held_ron (project), ain held at VDD, VDD/2 or 0 V away from the pad, slow transistors at 85 C | 1000 ns, 1000 ohm | | 778, 778, 840; 86.9 | | met (the rows run at slow only, taken to 85 C) |
+| startup_ready (project) | at most 1000 ns | 501 | 692 | 438 | met; trig, well and clamp current settle at every corner |
+| model_ron, model at mid-rail against an independent transistor run | at most 10 percent | 0.79 | | | met (the row judges tt) |
+| model_ron_max, model_settle (project, model) | 1000 ohm, 0.5 LSB | 56.7, 0.126 | 494, 0.246 | 22.2, 0.119 | met |
+| model_trigger, model_wake_time (project, model, worst of 64 clock phases) | 1.5 to 3.0 V, 1000 ns | 2.38, 561 | 2.69, 776 | 1.96, 490 | met |
 | logic_bench, logic_reset (sequencer testbench and reset test) | 0 failures, 0 unknowns | 0, 0 | | | met |
-| logic_setup_slack, logic_hold_slack, logic_route (routed sequencer, worst of its slow and fast corners) | at least 0 ns, 0 violations | 4.31 ns, 0.137 ns, 0 | | | met |
-| idd_active, idd_powerdown | 2 uA, 200 nA | 0.068 uA, 61.2 nA | | | met |
+| logic_setup_slack, logic_hold_slack, logic_route (routed sequencer, worst of its slow and fast corners) | at least 0 ns, 0 violations | 4.30 ns, 0.137 ns, 0 | | | met |
+| idd_active, idd_powerdown | 2 uA, 200 nA | 0.068 uA, 61.1 nA | | | met |
 | function | at most 0.5 LSB | 0.019 | 0.030 | 0.292 | met |
 | hbm_node_peak_inductor (project), awake and mid-wake behind 7.5 uH | at most 2.5 V | 2.23 | 2.14 | 2.31 | met |
 | hbm_node_peak_step (project), awake and mid-wake behind 1 pH | at most 2.5 V | 3.72 | 3.53 | 3.92 | not met, pending |
@@ -102,20 +103,25 @@ fast (ff, 1.32 V, 85 C).
 Against the schematic targets of the plan's section 4, kept as margins,
 these rows hold with less: settle (0.27 LSB at slow against 0.1),
 kickback_forward (0.132 V at fast against 0.1), trigger at slow (2.69 V,
-2.70 V in the worst mismatch sample, against 2.6), clamp_ramp at fast
-(1.17 uA against 1), wake_time at slow (879 ns against 800, and 901 ns at
-the model's worst clock phase) and the protected node behind 7.5 uH
-(2.31 V at fast against 1.2). input_leakage keeps 20 percent of its limit
-at fast, and release_mismatch 31 mV at fast. In the same CI run the three
-block configurations ended SIGNOFF PASS.
+2.70 V in the worst mismatch sample, against 2.6), clamp_ramp at fast (1.17
+uA against 1) and the protected node behind 7.5 uH (2.31 V at fast against
+1.2). input_leakage keeps 20 percent of its limit at fast, and
+release_mismatch 31 mV at fast. In the same CI run the three block
+configurations ended SIGNOFF PASS.
 
 The wake bench releases pd 2 ns after a clk edge. The gating releases the
 sequencer's clear 22 to 59 ns later, once the header has brought up its
 rail, so that phase is the worst at tt only. The model bench sweeps 64
 phases with the same corner's block runs, and model_wake_time holds the
-worst of them (901 ns at slow) to the same 1000 ns. The ron bench reads
-dV/dI with a 100 ohm source, since the source does not enter Ron across the
-switch.
+worst of them (776 ns at slow) to the same 1000 ns. The wake-up also
+depends on the level that ain holds from its last sample: as the switch
+closes, ain moves to the pad and couples into the gate that is ramping on.
+The wake_held bench holds that case at slow transistors and 85 C, the
+slowest corner for the gate ramps, with the clear released just after clk
+falls. Its worst case, and the slowest wake-up of the project's runs, is
+840 ns, with ain at 0 V and the pad at VDD (datasheet, section 5). The ron
+bench reads dV/dI with a 100 ohm source, since the source does not enter
+Ron across the switch.
 
 Compact models have no oxide breakdown, snapback or thermal failure, so
 these benches show that the converter's gate is isolated from the pad, not
@@ -137,13 +143,16 @@ VDD at 2.35 to 2.45 V through the whole zap. The thin-oxide rows still read
 sits at vss, in the gating's ready and clock outputs and the detector's
 XMp3, so they see the whole VDD peak, and in the mid-wake 1 pH case more.
 
-`make convergence` on 539f219 reran the positive HBM benches at slow with
-a truncation-error tolerance of 0.5 and a 1 ns step limit, and every figure
-agreed with the CI run's to 1 mV (design notes, section 8, note 27). `make ramps` powers the macro up on ramps of 1 to 100 ns. The start-up
-bench also prints the clamp's peak over each whole run: at fast the 10 us
-ramp drew 350 uA and the 10 ns ramp 70 uA, as trig followed VDD to 0.43 V
-below the chain's threshold, which no row judges yet and which stands in
-`signoff/pending` as an open item (datasheet, section 5).
+`make convergence` on 539f219 reran the positive HBM benches at slow with a
+truncation-error tolerance of 0.5 and a 1 ns step limit, and every figure
+agreed with that commit's CI run to 1 mV (design notes, section 8, note
+27). The switch's stronger gate ramps came later and left those figures of
+CI 9571a9a within 1 mV of 539f219's. `make ramps` powers the macro up on
+ramps of 1 to 100 ns. The start-up bench also prints the clamp's peak over
+each whole run: at fast the 10 us ramp drew 350 uA and the 10 ns ramp 70
+uA, as trig followed VDD to 0.43 V below the chain's threshold, which no
+row judges yet and which stands in `signoff/pending` as an open item
+(datasheet, section 5).
 
 The crossings (`make crossings`, outside CI) ran on commit 1c67310 with
 the earlier detector and switch, and their figures are kept in the
@@ -202,19 +211,20 @@ that failed stands in the pending list, `signoff/pending`.
 
 ## 5 Status
 
-The last `signoff run` does not sign Lavis off. The CI run of 539f219
+The last `signoff run` does not sign Lavis off. The CI run of 9571a9a
 (`bash .ci/run` on a clean clone with shared/ beside it and an empty HOME)
-took 1616 s (27 minutes) on 8 cores and exited 0. It ended SIGNOFF OPEN on
+took 1650 s (28 minutes) on 8 cores and exited 0. It ended SIGNOFF OPEN on
 signoff/lavis.toml: every row that failed stands in `signoff/pending`
-(hbm_node_peak, hbm_node_peak_step, hbm_oxide and hbm_idle_oxide). Its
-spec check took 1453 s, and its four planted faults were caught in 150 s:
+(hbm_node_peak, hbm_node_peak_step, hbm_oxide, hbm_idle_oxide and
+trigger_mismatch). Its spec check took 1494 s, and its four planted faults
+were caught in 143 s:
 the switch's well strapped to the pad (kickback_forward), the switch's
 pMOS left at one 1 um finger (ron, and the model's own model_ron_max) and
 the READY flop without its asynchronous clear (logic_reset).
 signoff/lavis_detector.toml, signoff/lavis_gating.toml and
 signoff/lavis_switch.toml each ended SIGNOFF PASS beside it, with clean
 DRC and matching LVS and, for the detector and the switch, their planted
-layout faults caught. The project's tests (`make check`, 204 cases) passed,
+layout faults caught. The project's tests (`make check`, 209 cases) passed,
 and `make plots` drew the curves from the run's folders.
 
 The run time depends on the machine and its load. The CI runs of 29c2741,
@@ -227,5 +237,14 @@ wake-ups, while the sequencer is clocked (design note 24), so the plan's
 budget of 6000 CPU-seconds for a whole run is not kept.
 
 Every open row stands in `signoff/pending` with its reason. Beside the HBM
-rows it holds the detector's release at the crossing fast_rc_slow and the
-clamp's current during a power-up at fast (section 2).
+rows it holds trigger_mismatch, the detector's release at the crossing
+fast_rc_slow, the clamp's current during a power-up at fast (section 2)
+and the pMOS of the switch reopening for a few nanoseconds when the pad
+falls fast in power-down (design notes, section 9).
+
+trigger_mismatch was met in earlier CI runs only because the trigger
+bench's truncation-error tolerance of 2 stepped over a clamp pulse. At 1,
+which the bench now needs to run through two samples at slow, mismatch
+sample 12 at fast passes 1 mA through the clamp at 0.54 V of the 1 V/us
+ramp, the same on the switch before its latest change (design notes,
+section 9, note 5).

@@ -98,10 +98,11 @@ The runs are named as follows.
 
 | Run | What was run |
 |---|---|
-| CI 539f219 | `bash .ci/run` on a clean clone of commit 539f219, which ran `signoff run signoff/lavis.toml` (figures from its values.csv and the run folders of its benches) and the block configurations beside it, then drew the curves of section 7 from its run folders |
-| ramps 539f219 | `make ramps` on commit 539f219, extracted core |
-| convergence 539f219 | `make convergence` on commit 539f219, extracted core |
-| crossing 539f219 | `signoff sim crossings/lavis.toml trigger --corner fast_rc_slow --samples 0` on commit 539f219, extracted core |
+| CI 9571a9a | `bash .ci/run` on a clean clone of commit 9571a9a, which ran `signoff run signoff/lavis.toml` (figures from its values.csv and the run folders of its benches) and the block configurations beside it, then drew the curves of section 7 from its run folders |
+| CI 539f219 | `bash .ci/run` on a clean clone of commit 539f219, before the switch's gate ramps were strengthened |
+| ramps 539f219 | `make ramps` on commit 539f219, extracted core, before the switch's gate ramps were strengthened |
+| convergence 539f219 | `make convergence` on commit 539f219, extracted core, as above |
+| crossing 539f219 | `signoff sim crossings/lavis.toml trigger --corner fast_rc_slow --samples 0` on commit 539f219, extracted core, as above |
 | crossings 1c67310 | `make crossings` on commit 1c67310, with the extracted core |
 
 The ron bench reads dV/dI across the switch with a 100 ohm source, which
@@ -112,20 +113,20 @@ sample where a row draws samples.
 
 | Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Switch on-resistance, highest over 0 V to VDD, VDD = 1.08 V (ohm) | ron | at most 1000 | 57.0 | 509 | 22.2 | extracted core | CI 539f219 | met |
-| As above, worst of 20 mismatch samples a corner (ohm) | ron_mismatch | at most 1000 | 58.4 | 534 | 22.5 | extracted core | CI 539f219 | met |
-| Error at the CDAC 100 ns after a 0-to-VDD source step, untrimmed (LSB) | settle | at most 0.5 | 0.139 | 0.272 | 0.187 | extracted core | CI 539f219 | met |
-| Largest forward bias of a switch junction to its well under CDAC kickback (V) | kickback_forward | at most 0.3 | 0.095 | 0.074 | 0.132 | extracted core | CI 539f219 | met |
-| DC input current of the ready macro, worst of pad at 0 V, VDD/2 and VDD (nA) | input_leakage | at most 100 | 6.15 | 0.88 | 79.9 | extracted core | CI 539f219 | met |
-| VDD at which the clamp conducts 1 mA on a slow ramp (V) | trigger | 1.5 to 3.0 | 2.38 | 2.69 | 1.96 | extracted core | CI 539f219 | met |
-| VDD at which trig releases on a slow falling ramp (V) | release | at least 1.45 | 2.02 | 2.39 | 1.52 | extracted core | CI 539f219 | met |
-| Trigger and release, worst of 20 mismatch samples a corner (V) | trigger_mismatch, release_mismatch | as above | 2.40, 1.99 | 2.70, 2.36 | 1.93, 1.48 | extracted core | CI 539f219 | met |
-| Clamp current in DC at 1.32 V, 85 C (uA) | clamp_dc | at most 10 | 0.008 | 0.002 | 0.039 | extracted core | CI 539f219 | met |
-| Peak clamp current on a 100 ns ramp to 1.32 V, 85 C (uA) | clamp_ramp | at most 10 | 0.24 | 0.06 | 1.17 | extracted core | CI 539f219 | met |
-| Supply current, active, leakage included (uA) | idd_active | at most 2 | 0.068 | not run | not run | extracted core | CI 539f219 | met |
-| Supply current in power-down (nA) | idd_powerdown | at most 200 | 61.2 | not run | not run | extracted core | CI 539f219 | met |
-| Supply current in power-down at 85 C (nA) | idd_powerdown_hot (stretch) | at most 50 | 359 | not run | not run | extracted core | CI 539f219 | not met |
-| Whole macro from power-up, worst sampled error over a conversion sequence (LSB) | function | at most 0.5 | 0.019 | 0.030 | 0.292 | extracted core | CI 539f219 | met |
+| Switch on-resistance, highest over 0 V to VDD, VDD = 1.08 V (ohm) | ron | at most 1000 | 57.0 | 509 | 22.2 | extracted core | CI 9571a9a | met |
+| As above, worst of 20 mismatch samples a corner (ohm) | ron_mismatch | at most 1000 | 57.7 | 521 | 22.4 | extracted core | CI 9571a9a | met |
+| Error at the CDAC 100 ns after a 0-to-VDD source step, untrimmed (LSB) | settle | at most 0.5 | 0.139 | 0.271 | 0.186 | extracted core | CI 9571a9a | met |
+| Largest forward bias of a switch junction to its well under CDAC kickback (V) | kickback_forward | at most 0.3 | 0.095 | 0.074 | 0.132 | extracted core | CI 9571a9a | met |
+| DC input current of the ready macro, worst of pad at 0 V, VDD/2 and VDD (nA) | input_leakage | at most 100 | 6.15 | 0.88 | 79.9 | extracted core | CI 9571a9a | met |
+| VDD at which the clamp conducts 1 mA on a slow ramp (V) | trigger | 1.5 to 3.0 | 2.38 | 2.69 | 1.96 | extracted core | CI 9571a9a | met |
+| VDD at which trig releases on a slow falling ramp (V) | release | at least 1.45 | 2.02 | 2.39 | 1.52 | extracted core | CI 9571a9a | met |
+| Trigger and release, worst of 20 mismatch samples a corner (V) | trigger_mismatch, release_mismatch | as above | 2.40, 1.99 | 2.70, 2.36 | 0.54, 1.48 | extracted core | CI 9571a9a | trigger at fast not met (sample 12), release met |
+| Clamp current in DC at 1.32 V, 85 C (uA) | clamp_dc | at most 10 | 0.008 | 0.002 | 0.039 | extracted core | CI 9571a9a | met |
+| Peak clamp current on a 100 ns ramp to 1.32 V, 85 C (uA) | clamp_ramp | at most 10 | 0.24 | 0.06 | 1.17 | extracted core | CI 9571a9a | met |
+| Supply current, active, leakage included (uA) | idd_active | at most 2 | 0.068 | not run | not run | extracted core | CI 9571a9a | met |
+| Supply current in power-down (nA) | idd_powerdown | at most 200 | 61.1 | not run | not run | extracted core | CI 9571a9a | met |
+| Supply current in power-down at 85 C (nA) | idd_powerdown_hot (stretch) | at most 50 | 359 | not run | not run | extracted core | CI 9571a9a | not met |
+| Whole macro from power-up, worst sampled error over a conversion sequence (LSB) | function | at most 0.5 | 0.019 | 0.030 | 0.292 | extracted core | CI 9571a9a | met |
 
 The specification sets supply current at typical only. At the crossings
 (run crossings 1c67310, the earlier detector and switch, extracted core)
@@ -138,9 +139,9 @@ own configuration. Their figures are listed below.
 
 | Figure | Value | Mark | Run |
 |---|---|---|---|
-| Switch on-resistance, worst corner (signoff/lavis_switch.toml) | 504.5 ohm | extracted | CI 539f219 |
-| Detector trigger, lowest and highest corner (signoff/lavis_detector.toml) | 1.959 to 2.663 V | extracted | CI 539f219 |
-| Gating stop delay, trig_b to en_sw, worst corner (signoff/lavis_gating.toml) | 0.77 ns | extracted | CI 539f219 |
+| Switch on-resistance, worst corner (signoff/lavis_switch.toml) | 504.5 ohm | extracted | CI 9571a9a |
+| Detector trigger, lowest and highest corner (signoff/lavis_detector.toml) | 1.959 to 2.663 V | extracted | CI 9571a9a |
+| Gating stop delay, trig_b to en_sw, worst corner (signoff/lavis_gating.toml) | 0.77 ns | extracted | CI 9571a9a |
 
 At the crossings (run crossings 1c67310, the earlier detector and switch,
 extracted core) settle read 0.312 LSB (fast_rc_slow), kickback_forward
@@ -172,12 +173,14 @@ The timing figures are given in the next table.
 
 | Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| pd release to ready, release 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 625 | extracted core | CI 539f219 | met |
-| Highest Ron over 0 V to VDD with the gates frozen when ready rises (ohm) | wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 539f219 | met |
-| End of a pd or trig pulse of 20, 60 or 150 ns to ready, worst (ns) | pulse_wake_time | at most 1000 | 689 | 903 | 732 | extracted core | CI 539f219 | met |
-| Highest Ron when ready rises after such a pulse (ohm) | pulse_wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 539f219 | met |
-| rst_n release to ready after power-up, worse of a 10 ns and a 10 us ramp (ns) | startup_ready | at most 1000 | 564 | 817 | 625 | extracted core | CI 539f219 | met |
-| pd release to ready, worst of 64 clock phases (ns) | model_wake_time | at most 1000 | 623 | 901 | 678 | model | CI 539f219 | met |
+| pd release to ready, release 2 ns after a clk edge (ns) | wake_time | at most 1000 | 564 | 754 | 438 | extracted core | CI 9571a9a | met |
+| Highest Ron over 0 V to VDD with the gates frozen when ready rises (ohm) | wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 9571a9a | met |
+| End of a pd or trig pulse of 20, 60 or 150 ns to ready, worst (ns) | pulse_wake_time | at most 1000 | 564 | 716 | 545 | extracted core | CI 9571a9a | met |
+| Highest Ron when ready rises after such a pulse (ohm) | pulse_wake_ron | at most 1000 | 29.8 | 502 | 11.7 | extracted core | CI 9571a9a | met |
+| rst_n release to ready after power-up, worse of a 10 ns and a 10 us ramp (ns) | startup_ready | at most 1000 | 501 | 692 | 438 | extracted core | CI 9571a9a | met |
+| pd release to ready, worst of 64 clock phases (ns) | model_wake_time | at most 1000 | 561 | 776 | 490 | model | CI 9571a9a | met |
+| pd release to ready, worst case: ain holding 0 V and the pad at VDD, pd 40 ns after a rising clk edge (ns) | wake_held_time | at most 1000 | | 840 at 85 C | | extracted core | CI 9571a9a | met |
+| Highest Ron with the gates frozen when ready rises, ain held away from the pad (ohm) | wake_held_ron | at most 1000 | | 86.9 at 85 C | | extracted core | CI 9571a9a | met |
 
 The gating releases the sequencer's clear 22 to 59 ns after pd falls, once
 the header has brought up the sequencer's rail. A clear released while clk
@@ -186,11 +189,23 @@ waits for the next, so the wake bench's phase (pd 2 ns after a clk edge)
 is the worst at tt only. The model bench sweeps 64 phases with the block
 runs of the same corner, which gives the model_wake_time row.
 
+The wake-up also depends on the level that ain holds from its last sample
+when pd falls. As the switch closes, ain moves to the pad and couples into
+the gate that is ramping on, so the switch takes longest to finish when ain
+sits at the far rail from the pad. The wake_held bench runs this case at
+slow transistors and 85 C (ss, 1.08 V, resistors and capacitors wcs), the
+slowest corner for the gate ramps, with pd falling 40 ns after a rising clk
+edge, so that the clear releases just after clk falls. Its worst case,
+ain at 0 V with the pad at VDD, is the slowest wake-up of the project's
+runs and is the wake_held_time row above. ain at VDD or VDD/2 with the pad
+at 0 V gives 778 ns (CI 9571a9a).
+
 After power-up trig, the switch well and the clamp current settle at every
 corner (rows startup_trig, startup_well and startup_clamp, met in CI
-539f219). The wake bench ran at all four crossings with 816 ns and 502 ohm
+9571a9a). The wake bench ran at all four crossings with 816 ns and 502 ohm
 at worst (slow_rc_fast, `signoff sim crossings/lavis.toml wake`, run
-crossings 1c67310, the earlier detector and switch).
+crossings 1c67310, the earlier detector and a switch with weaker gate
+ramps).
 
 The detector's edge trigger, which a zap behind 7.5 uH must fire at slow,
 also fires on a fast power-up, and the hold then keeps the clamp on for
@@ -199,11 +214,11 @@ the specification judges only the 100 ns ramp (clamp_ramp).
 
 | VDD ramp | tt | slow | fast | Run |
 |---|---|---|---|---|
-| 10 ns | 0.20 uA | 0.0004 uA | 70 uA | CI 539f219, startup bench |
+| 10 ns | 0.20 uA | 0.0004 uA | 70 uA | CI 9571a9a, startup bench |
 | 30 ns | | | 2.8 uA | ramps 539f219, fast only |
-| 100 ns | 0.24 uA | 0.06 uA | 1.2 uA | CI 539f219 (clamp_ramp); ramps 539f219 at fast |
+| 100 ns | 0.24 uA | 0.06 uA | 1.2 uA | CI 9571a9a (clamp_ramp); ramps 539f219 at fast |
 | 1 us | | | 1.1 uA | ramps 539f219, fast only |
-| 10 us | 0.002 uA | 0.00000 uA | 350 uA | CI 539f219, startup bench |
+| 10 us | 0.002 uA | 0.00000 uA | 350 uA | CI 9571a9a, startup bench |
 
 The fastest ramp that keeps the clamp under 10 uA is 10 ns at tt and slow
 and 30 ns at fast. Ramps of 1 and 3 ns fired the clamp at 0.12 to 0.42 A
@@ -241,17 +256,17 @@ from each case's waveforms.
 
 | Parameter | Row | Limit | tt | slow | fast | Mark | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Peak ain, awake and mid-wake, behind 7.5 uH (V) | hbm_node_peak_inductor | at most 2.5 | 2.23 | 2.14 | 2.31 | extracted core | CI 539f219 | met |
-| Peak ain, awake and mid-wake, behind 1 pH (V) | hbm_node_peak_step, hbm_node_peak | at most 2.5 | 3.72 | 3.53 | 3.92 | extracted core | CI 539f219 | not met |
-| Peak ain, power-down and unpowered, 7.5 uH and 1 pH (V) | hbm_idle_node_peak_inductor, hbm_idle_node_peak_step | at most 2.5 | 0.37, 0.60 | 0.32, 0.50 | 1.03, 1.25 | extracted core | CI 539f219 | met |
-| Peak of the floating VDD, awake and mid-wake (V) | hbm_vdd_peak | at most 3.3 | 2.40 | 2.35 | 2.44 | extracted core | CI 539f219 | met |
-| Peak of the floating VDD, power-down and unpowered (V) | hbm_idle_vdd_peak | at most 3.3 | 2.40 | 2.35 | 2.45 | extracted core | CI 539f219 | met |
-| Peak thin-oxide voltage, awake and mid-wake (V) | hbm_oxide | at most 2.5 | 2.79 | 2.70 | 2.87 | extracted core | CI 539f219 | not met |
-| Peak thin-oxide voltage, power-down and unpowered (V) | hbm_idle_oxide | at most 2.5 | 2.51 | 2.46 | 2.57 | extracted core | CI 539f219 | not met |
-| Peak thin-oxide voltage, -2 kV, awake and mid-wake (V) | hbm_neg_oxide | at most 2.5 | 2.09 | 2.02 | 2.17 | extracted core | CI 539f219 | met |
-| Peak thin-oxide voltage, -2 kV, power-down and unpowered (V) | hbm_neg_idle_oxide | at most 2.5 | 2.09 | 2.02 | 2.17 | extracted core | CI 539f219 | met |
-| Lowest ain, -2 kV, awake and mid-wake (V) | hbm_negative_node_min (stretch) | at least -0.5 | -0.98 | -1.02 | -0.93 | extracted core | CI 539f219 | not met |
-| Lowest ain, -2 kV, power-down and unpowered (V) | hbm_neg_idle_node_min (stretch) | at least -0.5 | -0.89 | -0.88 | -0.86 | extracted core | CI 539f219 | not met |
+| Peak ain, awake and mid-wake, behind 7.5 uH (V) | hbm_node_peak_inductor | at most 2.5 | 2.23 | 2.14 | 2.31 | extracted core | CI 9571a9a | met |
+| Peak ain, awake and mid-wake, behind 1 pH (V) | hbm_node_peak_step, hbm_node_peak | at most 2.5 | 3.72 | 3.53 | 3.92 | extracted core | CI 9571a9a | not met |
+| Peak ain, power-down and unpowered, 7.5 uH and 1 pH (V) | hbm_idle_node_peak_inductor, hbm_idle_node_peak_step | at most 2.5 | 0.37, 0.60 | 0.32, 0.50 | 1.03, 1.25 | extracted core | CI 9571a9a | met |
+| Peak of the floating VDD, awake and mid-wake (V) | hbm_vdd_peak | at most 3.3 | 2.40 | 2.35 | 2.44 | extracted core | CI 9571a9a | met |
+| Peak of the floating VDD, power-down and unpowered (V) | hbm_idle_vdd_peak | at most 3.3 | 2.40 | 2.35 | 2.45 | extracted core | CI 9571a9a | met |
+| Peak thin-oxide voltage, awake and mid-wake (V) | hbm_oxide | at most 2.5 | 2.79 | 2.70 | 2.87 | extracted core | CI 9571a9a | not met |
+| Peak thin-oxide voltage, power-down and unpowered (V) | hbm_idle_oxide | at most 2.5 | 2.51 | 2.46 | 2.57 | extracted core | CI 9571a9a | not met |
+| Peak thin-oxide voltage, -2 kV, awake and mid-wake (V) | hbm_neg_oxide | at most 2.5 | 2.09 | 2.01 | 2.17 | extracted core | CI 9571a9a | met |
+| Peak thin-oxide voltage, -2 kV, power-down and unpowered (V) | hbm_neg_idle_oxide | at most 2.5 | 2.09 | 2.02 | 2.17 | extracted core | CI 9571a9a | met |
+| Lowest ain, -2 kV, awake and mid-wake (V) | hbm_negative_node_min (stretch) | at least -0.5 | -0.98 | -1.02 | -0.93 | extracted core | CI 9571a9a | not met |
+| Lowest ain, -2 kV, power-down and unpowered (V) | hbm_neg_idle_node_min (stretch) | at least -0.5 | -0.89 | -0.88 | -0.86 | extracted core | CI 9571a9a | not met |
 
 Under a positive zap into a powered macro, a thin-oxide pMOS in the switch
 with its gate on vdd senses the pad passing vdd and, through three
@@ -274,22 +289,24 @@ drivers and the detector's XMp3), and in the mid-wake 1 pH case the
 gating's ready driver sees more than the VDD peak.
 
 The pass devices of the switch are the technique's listed exception: their
-gate oxide sees the pad by the nature of the technique, 4.34 to 4.38 V
-under positive zaps and 3.04 to 3.44 V under negative ones (oxide_switch_v,
-CI 539f219). The reference paper's switch, of thin oxide alone, passed
+gate oxide sees the pad by the nature of the technique, 4.32 to 4.37 V
+under positive zaps and 2.21 to 3.44 V under negative ones (oxide_switch_v
+of the four HBM benches, CI 9571a9a). The reference paper's switch, of thin oxide alone, passed
 2 kV HBM in silicon and failed at its pMOS at 2.75 kV (Active ESD
 Protection for Input Transistors in a 40-nm CMOS Process, section IV).
 
 `make convergence` reran the positive HBM benches at slow with a
 truncation-error tolerance of 0.5 and a 1 ns step limit (run convergence
 539f219). Every figure agreed with those of CI 539f219 at slow to 1 mV
-(Lavis design notes, section 8, note 27).
+(Lavis design notes, section 8, note 27). The switch's stronger gate
+ramps came after that run, and left every positive HBM figure of CI
+9571a9a at slow within 1 mV of CI 539f219's.
 
 ## 7 Typical curves
 
 The curves are drawn by scripts/plots.py from the run folders that a
 sign-off run leaves, and each names the commit it was made on. The copies
-here were drawn from the run folders of CI 539f219 (extracted core).
+here were drawn from the run folders of CI 9571a9a (extracted core).
 
 Switch on-resistance against pad voltage at VDD = 1.08 V, each point one
 dV/dI step of the ron bench:
@@ -321,9 +338,9 @@ the GDS by scripts/plots.py.
 
 | Block | Size | DRC | LVS | Run |
 |---|---|---|---|---|
-| lavis_detector | 251.1 x 191.5 um | clean | match | CI 539f219 |
-| lavis_switch | 585.5 x 94.1 um | clean | match | CI 539f219 |
-| lavis_gating | 311.2 x 110.3 um | clean | match | CI 539f219 |
+| lavis_detector | 251.1 x 191.5 um | clean | match | CI 9571a9a |
+| lavis_switch | 579.3 x 94.1 um | clean | match | CI 9571a9a |
+| lavis_gating | 311.2 x 110.3 um | clean | match | CI 9571a9a |
 
 The n-well of the switch is not extracted, so cells/lavis.sp adds 200 fF
 from the well to vss beside the extracted switch, sized from the drawn
@@ -362,25 +379,25 @@ runs Verilator's lint on the model, simulates the blocks at the corner,
 writes the table, runs the model in Icarus and measures it through its
 ports. The model's mid-rail Ron is compared with an independent transistor
 run, a current step at pad = VDD/2 that is not a point of the table. The
-figures of run CI 539f219 are given below, beside the transistor
+figures of run CI 9571a9a are given below, beside the transistor
 benches' figures of the same run.
 
 | Figure | Row | Limit | tt | slow | fast | Mark |
 |---|---|---|---|---|---|---|
 | Ron at mid-rail, independent transistor run (ohm) | | | 28.6 | 463 | 10.8 | extracted core |
 | Ron at mid-rail, model (ohm) | | | 28.8 | 479 | 10.9 | model |
-| Difference of the model's Ron from the transistors' (%) | model_ron | at most 10 at tt | 0.78 | 3.29 | 0.64 | model |
+| Difference of the model's Ron from the transistors' (%) | model_ron | at most 10 at tt | 0.79 | 3.29 | 0.64 | model |
 | Highest Ron over 0 V to VDD at VDD = 1.08 V, model (ohm) | model_ron_max | at most 1000 | 56.7 | 494 | 22.2 | model |
 | As above, ron bench (ohm) | ron | at most 1000 | 57.0 | 509 | 22.2 | extracted core |
-| Settling error 100 ns after a 0-to-VDD step, model (LSB) | model_settle | at most 0.5 | 0.127 | 0.246 | 0.119 | model |
-| As above, settle bench (LSB) | settle | at most 0.5 | 0.139 | 0.272 | 0.187 | extracted core |
+| Settling error 100 ns after a 0-to-VDD step, model (LSB) | model_settle | at most 0.5 | 0.126 | 0.246 | 0.119 | model |
+| As above, settle bench (LSB) | settle | at most 0.5 | 0.139 | 0.271 | 0.186 | extracted core |
 | Trigger voltage, model (V) | model_trigger | 1.5 to 3.0 | 2.38 | 2.69 | 1.96 | model |
 | As above, trigger bench (V) | trigger | 1.5 to 3.0 | 2.38 | 2.69 | 1.96 | extracted core |
-| pd release to ready, model, worst of 64 phases (ns) | model_wake_time | at most 1000 | 623 | 901 | 678 | model |
-| As above, wake bench, pd 2 ns after a clk edge (ns) | wake_time | at most 1000 | 626 | 879 | 625 | extracted core |
+| pd release to ready, model, worst of 64 phases (ns) | model_wake_time | at most 1000 | 561 | 776 | 490 | model |
+| As above, wake bench, pd 2 ns after a clk edge (ns) | wake_time | at most 1000 | 564 | 754 | 438 | extracted core |
 
 The block runs gave these parameters: the gating's clear delay of 30, 59
-and 22 ns, en_sw to sw_ok of 290, 521 and 326 ns, and 5.3 to 5.6 pF on the
+and 22 ns, en_sw to sw_ok of 200, 378 and 176 ns, and 5.3 to 5.6 pF on the
 pad and 0.8 to 1.6 pF on ain, at tt, slow and fast. The table's 20 mV
 grid misses the top of the sharp Ron peak at slow, so the model's highest
 Ron there reads 494 against 509 ohm from the ron bench's 10 mV steps.
@@ -392,11 +409,17 @@ run ramps VDD up only. The gate ramp before sw_ok is not modelled, and
 ready cannot rise during it. Leakage is one figure, taken at VDD. The
 model's wake-up time is the worst of 64 phases of the pd release against
 clk, while the wake bench releases pd 2 ns after a clk edge, which is the
-worst phase at tt only (section 5).
+worst phase at tt only (section 5). The model's en_sw to sw_ok delay comes
+from a block run with ain at the pad's level, so the model does not hold
+the level that ain keeps from its last sample. On the transistors the
+slowest wake-up is 840 ns: ain holding 0 V and the pad at VDD when pd
+falls, slow transistors at 85 C, and pd falling 40 ns after a rising clk
+edge, so that the clear releases just after clk falls (wake_held bench, CI
+9571a9a). ain at VDD or VDD/2 with the pad at 0 V gives 778 ns there.
 
 ## 10 Sign-off status
 
-The last `signoff run signoff/lavis.toml` (CI 539f219) ended SIGNOFF OPEN,
+The last `signoff run signoff/lavis.toml` (CI 9571a9a) ended SIGNOFF OPEN,
 with every failed row on the pending list, and the three block
 configurations ended SIGNOFF PASS beside it. Every planted fault was
 caught: the two circuit faults (the switch's well strapped to the pad, and
@@ -408,12 +431,13 @@ recorded. Every figure here is marked extracted core.
 
 | Row | Limit | Worst | Best recorded | Reason |
 |---|---|---|---|---|
-| hbm_node_peak, hbm_node_peak_step | at most 2.5 V | 3.92 V at fast (CI 539f219) | 3.53 V at slow (CI 539f219); 3.87 V at tt in a scratch run with an edge-coupled shunt, not kept (Lavis design notes, section 4, attempt 6) | The 10 ps edge outruns the pad sense |
-| hbm_oxide | at most 2.5 V | 2.87 V at fast (CI 539f219) | 2.70 V at slow | Thin pMOS on vdd with gate or drain at vss see the whole VDD peak, and the gating's ready driver more in the mid-wake 1 pH case |
-| hbm_idle_oxide | at most 2.5 V | 2.57 V at fast (CI 539f219) | 2.46 V at slow | As hbm_oxide |
-| hbm_negative_node_min (stretch) | at least -0.5 V | -1.02 V at slow (CI 539f219) | as the figure | An isolated p-well for the switch nMOS is still needed (Lavis design review record, FR-3) |
-| hbm_neg_idle_node_min (stretch) | at least -0.5 V | -0.89 V at tt (CI 539f219) | as the figure | As hbm_negative_node_min |
-| idd_powerdown_hot (stretch) | at most 50 nA | 359 nA at 85 C (CI 539f219) | as the figure | Mostly the detector's standing current (FR-9) |
+| hbm_node_peak, hbm_node_peak_step | at most 2.5 V | 3.92 V at fast (CI 9571a9a) | 3.53 V at slow (CI 9571a9a); 3.87 V at tt in a scratch run with an edge-coupled shunt, not kept (Lavis design notes, section 4, attempt 6) | The 10 ps edge outruns the pad sense |
+| hbm_oxide | at most 2.5 V | 2.87 V at fast (CI 9571a9a) | 2.70 V at slow | Thin pMOS on vdd with gate or drain at vss see the whole VDD peak, and the gating's ready driver more in the mid-wake 1 pH case |
+| hbm_idle_oxide | at most 2.5 V | 2.57 V at fast (CI 9571a9a) | 2.46 V at slow | As hbm_oxide |
+| trigger_mismatch | 1.5 to 3.0 V | 0.54 V in mismatch sample 12 at fast (CI 9571a9a) | 1.93 V in the other samples at fast | Below the chain's threshold trig follows the 1 V/us ramp, and the clamp passes 1 mA at about 0.53 V (Lavis design notes, section 9, note 5) |
+| hbm_negative_node_min (stretch) | at least -0.5 V | -1.02 V at slow (CI 9571a9a) | as the figure | An isolated p-well for the switch nMOS is still needed (Lavis design review record, FR-3) |
+| hbm_neg_idle_node_min (stretch) | at least -0.5 V | -0.89 V at tt (CI 9571a9a) | as the figure | As hbm_negative_node_min |
+| idd_powerdown_hot (stretch) | at most 50 nA | 359 nA at 85 C (CI 9571a9a) | as the figure | Mostly the detector's standing current (FR-9) |
 | release at the crossing fast_rc_slow | at least 1.45 V | 1.367 V (crossing 539f219) | 1.60 V with less hysteresis and a wider first-stage pull-up on the earlier detector, which took the power-down HBM peak at slow to 2.69 V (design notes, section 7) | Outside the sign-off corners, listed as open |
 
 The rows of the real-number model and of the sequencer's logic are listed
@@ -421,12 +445,12 @@ below.
 
 | Row | Limit | Figure | Mark | Run | Status |
 |---|---|---|---|---|---|
-| model_ron (model against the transistors at mid-rail, tt) | at most 10 % | 0.78 % | model | CI 539f219 | met |
-| logic_bench (failures of the self-checking sequencer testbench) | at most 0 | 0 | RTL in Icarus | CI 539f219 | met |
-| logic_reset (unknown outputs after a clear, RTL and Yosys netlist in Icarus) | at most 0 | 0 | RTL and netlist | CI 539f219 | met |
-| logic_setup_slack (routed sequencer, worst of slow and fast, 5 % derate) | at least 0 ns | 4.31 ns | routed | CI 539f219 | met |
-| logic_hold_slack (as above) | at least 0 ns | 0.137 ns | routed | CI 539f219 | met |
-| logic_route (violations after detailed routing) | at most 0 | 0 | routed | CI 539f219 | met |
+| model_ron (model against the transistors at mid-rail, tt) | at most 10 % | 0.79 % | model | CI 9571a9a | met |
+| logic_bench (failures of the self-checking sequencer testbench) | at most 0 | 0 | RTL in Icarus | CI 9571a9a | met |
+| logic_reset (unknown outputs after a clear, RTL and Yosys netlist in Icarus) | at most 0 | 0 | RTL and netlist | CI 9571a9a | met |
+| logic_setup_slack (routed sequencer, worst of slow and fast, 5 % derate) | at least 0 ns | 4.30 ns | routed | CI 9571a9a | met |
+| logic_hold_slack (as above) | at least 0 ns | 0.137 ns | routed | CI 9571a9a | met |
+| logic_route (violations after detailed routing) | at most 0 | 0 | routed | CI 9571a9a | met |
 
 The sequencer is placed and routed by the stock OpenROAD flow in a 100 um
 square, with clk, rst_n and pd on its west edge and trig, sw_ok, en and
@@ -437,5 +461,5 @@ is not run, because the flow's LVS step fails as installed. A glitch of
 sw_ok that one clock edge samples does reach READY, as a two-flop
 synchroniser allows.
 
-Every other row of signoff/lavis.toml was met in CI 539f219 at every
+Every other row of signoff/lavis.toml was met in CI 9571a9a at every
 corner where it applies.

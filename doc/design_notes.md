@@ -700,7 +700,8 @@ capacitance and the converter's load on ain, with ain started by .ic.
 2. **Attempt 1, kept.** XMnslow from 0.15 to 0.3 um (0.55 to 1.2 uA over
    the corners) and XMpslow from L = 2 to 1.4 um (4.1 to 11 uA). The
    wake_held bench gives 778, 778 and 840 ns with ain at VDD, VDD/2 and
-   0 V, and the wake bench 564, 754 and 438 ns at tt, slow and fast. The
+   0 V, and the wake bench 564, 754 and 438 ns at tt, slow and fast, in
+   `signoff sim` runs and again in the CI run of 9571a9a. The
    HBM bench's figures behind both networks, kickback_forward at every
    corner, input_leakage at fast, settle at slow and the model at slow
    were unchanged to the third digit, and the switch's own configuration
