@@ -701,11 +701,12 @@ capacitance and the converter's load on ain, with ain started by .ic.
    the corners) and XMpslow from L = 2 to 1.4 um (4.1 to 11 uA). The
    wake_held bench gives 778, 778 and 840 ns with ain at VDD, VDD/2 and
    0 V, and the wake bench 564, 754 and 438 ns at tt, slow and fast, in
-   `signoff sim` runs and again in the CI run of 9571a9a. The
-   HBM bench's figures behind both networks, kickback_forward at every
+   `signoff sim` runs and again in the CI run of 9571a9a. The HBM
+   bench's figures behind both networks, kickback_forward at every
    corner, input_leakage at fast, settle at slow and the model at slow
-   were unchanged to the third digit, and the switch's own configuration
-   passed its DRC, LVS and rows. The en_sw to sw_ok delays of the scratch
+   were within one unit of the last digit that the README gave for the CI
+   run of 539f219, and the switch's own configuration passed its DRC, LVS
+   and rows. The en_sw to sw_ok delays of the scratch
    runs are listed below, in ns, with ain and the pad given as a share of
    VDD at en_sw.
 
@@ -742,8 +743,9 @@ capacitance and the converter's load on ain, with ain started by .ic.
    ramp trig follows VDD below the chain's threshold, and the clamp passes
    1 mA at about 0.53 V. With the earlier 2 and the 50 ns step limit the
    same sample read 1.973 V in the CI run of 1c9af47, because its steps
-   passed over that pulse. The figure is converged: 0.529, 0.536 and 0.542 V at tolerances
-   of 0.5, 1 and 2 with a 10 ns limit, and 0.531 V at 0.5 with 50 ns. The
+   passed over that pulse. The figure is converged: 0.529, 0.536 and
+   0.542 V at tolerances of 0.5, 1 and 2 with a 10 ns limit, and 0.531 V
+   at 0.5 with 50 ns (plain ngspice on that sample's deck). The
    switch before this change gives 0.540 V in the same sample at 1, so
    the miss lies in the detector, and it is the power-up clamp current of
    section 8 (signoff/pending, power-up-clamp) in one mismatch sample.
