@@ -111,20 +111,7 @@ XMinj  x1.xanalog.trig_b inj 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 XMhold x1.xanalog.xdetector.hold hold_off 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 .else
-* ----------------------------------------------------------------------------
-* Frozen copy of the switch
-* ----------------------------------------------------------------------------
-
-* The gate and well voltages taken at each rise of ready are forced onto a
-* copy of the switch, whose Ron is then swept from 0 V to VDD.
-Vcopy   vcopy      0 {vdd}
-Xfrozen pad_f ain_f vcopy 0 vcopy trig_f well_f ok_f lavis_switch
-Vtrig_f trig_f     0 0
-Vgn_f   xfrozen.gn 0 0
-Vgp_f   xfrozen.gp 0 {vdd}
-Vwell_f well_f     0 {vdd}
-Vpad_f  pad_f      0 0
-Vtest_f ain_f pad_f 1m
+.include frozen_switch.sp
 .endif
 
 * ----------------------------------------------------------------------------

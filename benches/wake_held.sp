@@ -81,18 +81,7 @@ X1     pad ain vdd 0 pd clk rst_n ready lavis
 Xconv  ain top vdd 0 sample clear_low clear_high lavis_converter
 
 .else
-* ----------------------------------------------------------------------------
-* Frozen copy of the switch
-* ----------------------------------------------------------------------------
-
-Vcopy   vcopy      0 {vdd}
-Xfrozen pad_f ain_f vcopy 0 vcopy trig_f well_f ok_f lavis_switch
-Vtrig_f trig_f     0 0
-Vgn_f   xfrozen.gn 0 0
-Vgp_f   xfrozen.gp 0 {vdd}
-Vwell_f well_f     0 {vdd}
-Vpad_f  pad_f      0 0
-Vtest_f ain_f pad_f 1m
+.include frozen_switch.sp
 .endif
 
 * ----------------------------------------------------------------------------
